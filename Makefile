@@ -1,0 +1,49 @@
+# calmspike
+
+CONFIG := signoff/calmspike.toml
+CORNER ?= typical
+BUILD := build
+COSIM := $(BUILD)/cosim/tfs_sequencer_cosim.so
+LOGIC := logic/tfs_sequencer_cosim.v logic/tfs_sequencer.sv
+
+.PHONY: all cosim channel sim unit test signoff pending check clean
+
+all: cosim
+
+# sequencer model for d_cosim
+cosim: $(COSIM)
+
+$(COSIM): $(LOGIC)
+	@echo "building the sequencer for d_cosim"
+	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && ngspice -b -- vlnggen --top-module tfs_sequencer_cosim $(addprefix $(CURDIR)/,$(LOGIC)) > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
+	test -f $(COSIM) || (cat $(BUILD)/cosim/vlnggen.log; exit 1)
+
+# whole circuit at one corner
+channel: cosim
+	signoff sim $(CONFIG) channel --corner $(CORNER) | tee $(BUILD)/channel.log
+	@grep -E '^t_spike_us' $(BUILD)/channel.log
+
+# one bench at one corner
+sim: cosim
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# one block bench at one corner
+unit:
+	python3 scripts/unit.py benches/unit/$(BLOCK).sp $(CORNER)
+
+test:
+	python3 -m pytest -q tests
+
+signoff: cosim
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+check: cosim test
+	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf $(BUILD)

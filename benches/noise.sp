@@ -1,0 +1,33 @@
+* calmspike input-referred noise at balance
+
+.include ../cells/tfs_channel.spice
+.include fixtures.spice
+
+* supplies
+vsupply vdd 0 {vdd}
+vbench supply 0 {vdd}
+vlogic logic 0 {vdd}
+
+* awake, node held at the threshold through the reset switch
+ven en_in 0 {vdd}
+vreset reset_in 0 {vdd}
+vsense sense_in 0 {vdd}
+vbalance balance 0 {vthreshold} ac 0
+rbalance balance vreset 1k
+xreferences unused vthreshold ibias 0 supply bench_references reset_volts={vthreshold} threshold_volts={vthreshold}
+xdrive_en en_in en logic 0 bench_driver
+xdrive_reset reset_in reset logic 0 bench_driver
+xdrive_sense sense_in sense logic 0 bench_driver
+xphotodiode pd 0 bench_photodiode iph=0
+xrequest req_n supply 0 bench_request
+xdut vdd 0 ibias vreset vthreshold pd 0 en reset sense spike req_n tfs_channel
+
+* ngspice devices are silent in transient, so this is an estimate from .noise
+.control
+noise v(xdut.outp,xdut.outn) vbalance dec 20 1k 1g
+setplot noise2
+let vn_input_uvrms = inoise_total*1e6
+print vn_input_uvrms
+.endc
+
+.end

@@ -1,0 +1,108 @@
+* tfs_output decision and request
+.subckt tfs_output vdd vss inp inn pbias pcas en reset sense spike req_n
+
+* local inverters
+* L=0.5 on the device that is off in power-down
+xen_n_up en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xen_n_down en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xreset_n_up reset_n reset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreset_n_down reset_n reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* tail current source, 4 uA
+* Four unit copies rather than one W=8 device, because narrow-width effects make a single W=8 source carry about 2.6 uA.
+xtail_source_1 tail_cascode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_source_2 tail_cascode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_source_3 tail_cascode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_source_4 tail_cascode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_cascode_1 tail pcas tail_cascode vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_cascode_2 tail pcas tail_cascode vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_cascode_3 tail pcas tail_cascode vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_cascode_4 tail pcas tail_cascode vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair
+* The wells sit on vdd, not on the tail. The body effect then lifts the tail
+* most at 1.98 V, where the pair would otherwise drop out of saturation.
+* W=4 L=0.5 keeps the load on the preamplifier near 5 fF a side
+xpair_plus mirror inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpair_minus first inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* mirror load
+* low threshold keeps the pair drains low enough for its headroom
+xmirror_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmirror_out first mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* swing limit
+* A diode from the tail stops first about 0.1 V below its balanced level while
+* the decision is 0, so it has little to climb when the inputs cross.
+xswing_limit tail tail first vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* common-source stage
+* Equal to the mirror device, it sinks twice the 1 uA load at balance, so
+* second starts to fall just before first reaches the mirror level.
+xgain second first vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_source load_cascode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_cascode second pcas load_cascode vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* power-down clamps
+* second is held high, which reads as decision 0
+xclamp_tail tail en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclamp_mirror mirror en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclamp_first first en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclamp_second second en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* decision inverter
+* A low-threshold pull-up trips when second has fallen only about 0.5 V.
+* Its hvt header, off in power-down, stops the 70 nA it would leak at 85 C.
+xdecision_enable decision_stack en_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdecision_up decision second decision_stack vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdecision_down decision second vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* spike latch pull-down
+* spike_n = not(en and (decision and (reset or sense) or spike and (reset_n or decision)))
+* The second decision device keeps the hold path on while reset falls with sense low.
+xset_decision spike_n decision set_join vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xset_reset set_join reset enable_join vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xset_sense set_join sense enable_join vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_spike spike_n spike hold_join vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhold_reset hold_join reset_n enable_join vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhold_decision hold_join decision enable_join vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlatch_enable enable_join en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* spike latch pull-up
+xlatch_disable spike_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xclear_decision clear_join decision vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclear_reset clear_stack reset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclear_sense clear_join sense clear_stack vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrelease_spike spike_n spike clear_join vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrelease_reset release_stack reset_n clear_join vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrelease_decision spike_n decision release_stack vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* spike output
+* the pull-up is off in power-down, hence L=0.5
+xspike_up spike spike_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xspike_down spike spike_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* request gate
+* request = spike and not reset, and spike is already gated by en
+xrequest_spike request_stack spike_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrequest_reset request reset request_stack vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrequest_clear_spike request spike_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrequest_clear_reset request reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* open-drain request
+* W=4 pulls the 200 fF row through half supply in about 0.2 ns
+xrequest_drive req_n request vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* wire loads
+* wire estimate, removed when drawn
+cw_tail tail vss 2f
+* wire estimate, removed when drawn
+cw_mirror mirror vss 2f
+* wire estimate, removed when drawn
+cw_first first vss 2f
+* wire estimate, removed when drawn
+cw_second second vss 3f
+* wire estimate, removed when drawn
+cw_spike_n spike_n vss 2f
+
+.ends

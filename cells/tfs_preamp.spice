@@ -1,0 +1,53 @@
+* tfs_preamp preamplifier
+
+.subckt tfs_preamp vdd vss inp inn outp outn vcmfb pbias pcas en
+
+* enable inverter
+* L=0.5 keeps the inverter leakage low in standby
+xinverter_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinverter_n en_b en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* tail current source, 6 uA
+* The tail is six separate unit stacks rather than one W=12 device, because the
+* kit's pfet_01v8 at L=2 gives only 4 uA at W=12 against a W=2 reference.
+* unit sources, W=2 L=2 as in the bias reference
+xtail_1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_3 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_4 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_5 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_6 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* unit cascodes, W=2 L=0.5 as in the bias reference
+xcascode_1 common pcas tail vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcascode_2 common pcas tail vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcascode_3 common pcas tail vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcascode_4 common pcas tail vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcascode_5 common pcas tail vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcascode_6 common pcas tail vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair
+* Both devices share one n-well tied to their common source, so the gate-to-bulk
+* capacitance of the node-side device does not couple the supply onto the node.
+* Low threshold for headroom at 0.4 V input and 1.62 V supply, W*L=20 for matching
+xinput_n outp inn common common sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xinput_p outn inp common common sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* load current sinks
+* L=4 keeps their gm near half the pair's, W*L=8 for matching, no larger
+* because their gates load vcmfb
+xload_p outp vcmfb vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_n outn vcmfb vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* output clamps for power-down
+* minimum width keeps the load on the outputs small, L=0.5 for low leakage
+xclamp_p outp en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_n outn en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire estimate, removed when drawn
+cw_common common vss 3f
+* wire estimate, removed when drawn
+cw_outp outp vss 3f
+* wire estimate, removed when drawn
+cw_outn outn vss 3f
+
+.ends tfs_preamp

@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and again by a second reading of the plan. Each finding below has a concrete failing case. The fix is in the design, and the last column names the run whose figure shows it. Findings marked as serious must have such a run at the corner where they fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - At slow_cold the reset and sense switches pass 0.9 V with an NMOS at 0.72 V of gate drive and a PMOS with its well at vdd. Ron reaches megohms and the reset level sags with the photocurrent.
+     - serious
+     - Each switch has a pfet_01v8_lvt half in its own n-well with no body effect, and an NMOS half for low levels.
+     - tfs_integrator block bench (ron_reset_kohm, sag_100n_mv) and spike bench (error_100n_pct), slow_cold
+   * - DR2
+     - A five-transistor stage with PMOS inputs at 0.4 V pulls its output only to its tail node, so it cannot switch an inverter on 1.98 V.
+     - serious
+     - The second stage ends in a common-source stage with a current-source load, rail to rail.
+     - wakeup bench (t_valid_us) and channel bench (t_spike_us), fast_hot
+   * - DR3
+     - A loop break at the error amplifier's high-impedance output, or a series voltage injection there, does not give the loop's margin.
+     - moderate
+     - Double injection at vcmfb with the loop closed, at balance and fully steered.
+     - cmfb bench (phase_margin_deg), every corner
+   * - DR4
+     - Logic buffers on the channel's rail add to its power-down current.
+     - moderate
+     - Buffers, reference and request pull-up have their own sources. Only the ripple bench puts the buffers on the channel's rail.
+     - standby bench (i_pd_na), fast_hot
+   * - DR5
+     - With reset low at enable, a start-up glitch sets the latch and the wake-up figure reads the glitch.
+     - serious
+     - spike is transparent while reset is 1 and req_n is blocked. The bench follows the sequence, with one channel for each sign.
+     - wakeup bench (t_valid_us), every corner
+   * - DR6
+     - The second stage's output floats in power-down, so the inverter after it conducts.
+     - serious
+     - An en-driven device pulls that output to the level that gives spike = 0. The standby bench starts from both output states.
+     - standby bench (i_pd_na), fast_hot
+   * - DR7
+     - A stop in the window between req_n falling and the sequencer's request drops en without an acknowledge, and an early ack pulse is lost.
+     - moderate
+     - ack has a two-flop synchroniser, the handshake is four-phase on levels, and stop waits three clocks with en high.
+     - sequencer logic bench (not built yet, listed in signoff/pending)
+   * - DR8
+     - The photodiode's dark current and a minimum park switch make the 1 nA reference fast at 85 C.
+     - moderate
+     - Iph includes the dark current measured on a replica diode at 0.65 V, and the park switch is long.
+     - spike and dark benches (i_dark_pa), fast_hot
+   * - DR9
+     - A spike time taken from analog events alone passes with a broken digital path.
+     - moderate
+     - The channel bench measures req, ack, en falling and the return to idle, and prints t_spike_us only when they are in order.
+     - channel bench (t_spike_us), tests of its measures
+   * - DR10
+     - A pfet_01v8_lvt pair at 15 fF of gate cannot meet the spike sigma.
+     - serious
+     - The pair is sized for matching. See DR13 for the device type.
+     - match bench (t_spike_us sigma/mean), typical with 30 samples
+   * - DR11
+     - Eight phases 25 ns apart can read a true 1.0% ripple shift as 0.75%.
+     - moderate
+     - Eight phases, then eight more 3 ns apart around the worst.
+     - ripple bench (shift_pct), tests of its search
+   * - DR12
+     - The 300 nA stretch row misses on the plan's own lag budget.
+     - moderate
+     - Lag budget 10 ns, Ron 10 kOhm, 5 uA in the output stage.
+     - spike bench (error_300n_pct), every corner
+   * - R1
+     - The reset switch's n-well tied to the node is forward-biased by 0.5 V against vreset as the node falls, and floods the node.
+     - serious
+     - The reset switch's n-well is tied to vreset, and only the sense switch's well follows the node.
+     - tfs_integrator block bench (i_leak_pa) and dark bench, fast_hot
+   * - R2
+     - A spike that starts after the photodiode is parked pulls req_n low and is then dropped with no request.
+     - moderate
+     - While reset is 0, the latch sets only while sense is 1.
+     - tfs_output block bench (latch truth table)
+   * - R3
+     - Signed error and shift figures pass large negative errors against a max-only row.
+     - moderate
+     - Every error and shift figure is a magnitude, and the worst ripple phase is chosen by magnitude.
+     - tests of the spike, dark and ripple measures with known negative errors
+   * - R4
+     - A start held high makes a bright pixel sense and report more than once.
+     - moderate
+     - idle leaves only on a rising edge of start.
+     - sequencer logic bench (not built yet, listed in signoff/pending)
+   * - DR13
+     - The pfet_01v8 pair chosen for DR10 needs 1.06 to 1.16 V of source-gate voltage at ss, -20 C, so its common source sits near 1.5 V and the tail has no headroom at 1.62 V.
+     - serious
+     - The preamplifier and output-stage pairs are pfet_01v8_lvt, with W*L of 20 um2 each.
+     - tfs_preamp block bench (gain_vv) and cmfb bench, slow_cold

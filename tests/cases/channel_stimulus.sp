@@ -1,0 +1,18 @@
+* channel bench stimulus: one frame of events at set times
+.param vdd=1.8 release=2.15u request=12.2u req_rise=12.45u ack_rise=12.75u en_fall=13.05u spike_end=0 busy_end=0
+
+* reset and enable at the channel pins
+.subckt fake_pixel ground release=2u disable=13u
+vrelease reset ground pwl(0 1.8 {release} 1.8 {release+1n} 0)
+venable en ground pwl(0 0 0.6u 0 0.601u 1.8 {disable} 1.8 {disable+1n} 0)
+.ends
+
+xpixel 0 fake_pixel release={release} disable={en_fall}
+vrequest req_n 0 pwl(0 1.8 {request} 1.8 {request+1n} 0 {en_fall} 0 {en_fall+1n} 1.8)
+vreq req 0 pwl(0 0 {req_rise} 0 {req_rise+1n} 1.8 {ack_rise+0.3u} 1.8 {ack_rise+0.301u} 0)
+vack ack 0 pwl(0 0 {ack_rise} 0 {ack_rise+1n} 1.8 {ack_rise+0.6u} 1.8 {ack_rise+0.601u} 0)
+vspike spike 0 pwl(0 0 {request} 0 {request+1n} 1.8 {en_fall} 1.8 {en_fall+1n} {spike_end})
+vbusy busy 0 pwl(0 0 0.6u 0 0.601u 1.8 15u 1.8 15.001u {busy_end})
+
+.tran 5n 20u
+.end
