@@ -13,7 +13,12 @@ ven en_in 0 pulse(0 {vdd} 0.2u 1n 1n 1 2)
 vreset reset_in 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 vsense sense_in 0 pulse(0 {vdd} 0.2u 1n 1n 1 2)
 
-xpixel_1n en_in reset_in sense_in spike_1n req_n_1n vdd supply logic 0 bench_pixel iph=1n
+* The 1 nA channel is reset and parked at 150 us, long after its spike, so that
+* its photocurrent does not drive the node below vss for the rest of the run.
+vreset_bright reset_bright 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 150u 0 150.001u {vdd})
+vsense_bright sense_bright 0 pwl(0 0 0.2u 0 0.201u {vdd} 150u {vdd} 150.001u 0)
+
+xpixel_1n en_in reset_bright sense_bright spike_1n req_n_1n vdd supply logic 0 bench_pixel iph=1n
 xpixel_100p en_in reset_in sense_in spike_100p req_n_100p vdd supply logic 0 bench_pixel iph=100p
 xreplica 0 bench_replica
 

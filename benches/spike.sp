@@ -13,28 +13,56 @@ ven en_in 0 pulse(0 {vdd} 0.2u 1n 1n 1 2)
 vreset reset_in 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 vsense sense_in 0 pulse(0 {vdd} 0.2u 1n 1n 1 2)
 
+* The bright channels are reset and parked soon after their spikes, so that
+* their photocurrent does not drive the node below vss for the rest of the run.
+vreset_100n reset_100n 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 3.5u 0 3.501u {vdd})
+vsense_100n sense_100n 0 pwl(0 0 0.2u 0 0.201u {vdd} 3.5u {vdd} 3.501u 0)
+vreset_300n reset_300n 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 2.6u 0 2.601u {vdd})
+vsense_300n sense_300n 0 pwl(0 0 0.2u 0 0.201u {vdd} 2.6u {vdd} 2.601u 0)
+
 * three channels
 xpixel_1n en_in reset_in sense_in spike_1n req_n_1n vdd supply logic 0 bench_pixel iph=1n
-xpixel_100n en_in reset_in sense_in spike_100n req_n_100n vdd supply logic 0 bench_pixel iph=100n
-xpixel_300n en_in reset_in sense_in spike_300n req_n_300n vdd supply logic 0 bench_pixel iph=300n
+xpixel_100n en_in reset_100n sense_100n spike_100n req_n_100n vdd supply logic 0 bench_pixel iph=100n
+xpixel_300n en_in reset_300n sense_300n spike_300n req_n_300n vdd supply logic 0 bench_pixel iph=300n
 xreplica 0 bench_replica
 
-.tran 10n 140u
-.save v(xpixel_1n.reset) v(xpixel_100n.reset) v(xpixel_300n.reset) v(req_n_1n) v(req_n_100n) v(req_n_300n) i(v.xreplica.vhold)
+.save v(supply) v(xpixel_1n.reset) v(xpixel_100n.reset) v(xpixel_300n.reset) v(req_n_1n) v(req_n_100n) v(req_n_300n) i(v.xreplica.vhold)
 
-* spike times, reset release to request
-.meas tran release_1n when v(xpixel_1n.reset)={vdd/2} fall=1
-.meas tran release_100n when v(xpixel_100n.reset)={vdd/2} fall=1
-.meas tran release_300n when v(xpixel_300n.reset)={vdd/2} fall=1
-.meas tran request_1n when v(req_n_1n)={vdd/2} fall=1
-.meas tran request_100n when v(req_n_100n)={vdd/2} fall=1
-.meas tran request_300n when v(req_n_300n)={vdd/2} fall=1
-.meas tran dark avg i(v.xreplica.vhold) from=2u to=100u
+.control
+* Vectors live in the constants plot, because every transient is destroyed once measured.
+setplot const
+let half = 0
+let t_1n = 0
+let t_100n = 0
+let t_300n = 0
+let dark = 0
+
+* bright channels at a fine step, which the comparator's few-ns lag needs
+tran 0.25n 3.6u
+let half[0] = v(supply)[0]/2
+meas tran release_100n when v(xpixel_100n.reset)=half fall=1
+meas tran request_100n when v(req_n_100n)=half fall=1
+meas tran release_300n when v(xpixel_300n.reset)=half fall=1
+meas tran request_300n when v(req_n_300n)=half fall=1
+let t_100n[0] = request_100n - release_100n
+let t_300n[0] = request_300n - release_300n
+destroy $curplot
+
+* dim channel and the photodiode's dark current
+tran 10n 140u
+meas tran release_1n when v(xpixel_1n.reset)=half fall=1
+meas tran request_1n when v(req_n_1n)=half fall=1
+meas tran leak avg i(v.xreplica.vhold) from=2u to=100u
+let t_1n[0] = request_1n - release_1n
+let dark[0] = -leak
+destroy $curplot
 
 * errors of Iph*t against 1 nA
-.meas tran t_spike_1n_us param='(request_1n-release_1n)*1e6'
-.meas tran i_dark_pa param='-dark*1e12'
-.meas tran error_100n_pct param='100*abs((100e-9-dark)*(request_100n-release_100n)/((1e-9-dark)*(request_1n-release_1n))-1)'
-.meas tran error_300n_pct param='100*abs((300e-9-dark)*(request_300n-release_300n)/((1e-9-dark)*(request_1n-release_1n))-1)'
+let t_spike_1n_us = t_1n*1e6
+let i_dark_pa = dark*1e12
+let error_100n_pct = 100*abs((100e-9 + dark)*t_100n/((1e-9 + dark)*t_1n) - 1)
+let error_300n_pct = 100*abs((300e-9 + dark)*t_300n/((1e-9 + dark)*t_1n) - 1)
+print t_spike_1n_us i_dark_pa error_100n_pct error_300n_pct
+.endc
 
 .end

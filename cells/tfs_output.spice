@@ -9,7 +9,8 @@ xreset_n_up reset_n reset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0
 xreset_n_down reset_n reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * tail current source, 4 uA
-* Four unit copies rather than one W=8 device, because narrow-width effects make a single W=8 source carry about 2.6 uA.
+* Four unit copies rather than one W=8 device, because narrow-width effects
+* make a single W=8 source carry about 2.6 uA.
 xtail_source_1 tail_cascode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail_source_2 tail_cascode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail_source_3 tail_cascode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -22,42 +23,49 @@ xtail_cascode_4 tail pcas tail_cascode vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=
 * input pair
 * The wells sit on vdd, not on the tail. The body effect then lifts the tail
 * most at 1.98 V, where the pair would otherwise drop out of saturation.
-* W=4 L=0.5 keeps the load on the preamplifier near 5 fF a side
-xpair_plus mirror inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpair_minus first inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W=6 L=0.5 weighs a 9 mV pair offset against the 7 fF it puts on each
+* preamplifier output
+xpair_plus mirror inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_minus first inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * mirror load
 * low threshold keeps the pair drains low enough for its headroom
+* W=1 L=0.5 keeps first light, for a mirror offset near 11 mV
 xmirror_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmirror_out first mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * swing limit
-* A diode from the tail stops first about 0.1 V below its balanced level while
-* the decision is 0, so it has little to climb when the inputs cross.
+* A diode from the tail keeps first from falling far below its balanced level
+* while the decision is 0, so it has little to climb when the inputs cross.
+* minimum width adds the least capacitance to first
 xswing_limit tail tail first vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * common-source stage
 * Equal to the mirror device, it sinks twice the 1 uA load at balance, so
 * second starts to fall just before first reaches the mirror level.
 xgain second first vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* one bias unit as load
 xload_source load_cascode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_cascode second pcas load_cascode vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * power-down clamps
 * second is held high, which reads as decision 0
+* minimum sizes, as they only hold nodes at rest
 xclamp_tail tail en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xclamp_mirror mirror en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xclamp_first first en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xclamp_second second en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * decision inverter
-* A low-threshold pull-up trips when second has fallen only about 0.5 V.
-* Its hvt header, off in power-down, stops the 70 nA it would leak at 85 C.
+* A low-threshold pull-up lifts the trip point to about 1 V at 1.8 V, which
+* saves 0.3 ns. Its hvt header, off in power-down, stops the tens of
+* nanoamperes it would leak at 85 C.
 xdecision_enable decision_stack en_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdecision_up decision second decision_stack vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdecision_down decision second vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * spike latch pull-down
+* minimum lengths, as every standby path crosses two off devices
 * spike_n = not(en and (decision and (reset or sense) or spike and (reset_n or decision)))
 * The second decision device keeps the hold path on while reset falls with sense low.
 xset_decision spike_n decision set_join vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -84,13 +92,14 @@ xspike_down spike spike_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=
 
 * request gate
 * request = spike and not reset, and spike is already gated by en
+* W=3 pull-ups charge the request driver gate quickly
 xrequest_spike request_stack spike_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrequest_reset request reset request_stack vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrequest_clear_spike request spike_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrequest_clear_reset request reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * open-drain request
-* W=4 pulls the 200 fF row through half supply in about 0.2 ns
+* W=4 takes the 200 fF row through half supply 0.3 ns after its gate
 xrequest_drive req_n request vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire loads

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - At slow_cold the reset and sense switches pass 0.9 V with an NMOS at 0.72 V of gate drive and a PMOS with its well at vdd. Ron reaches megohms and the reset level sags with the photocurrent.
      - serious
      - Each switch has a pfet_01v8_lvt half in its own n-well with no body effect, and an NMOS half for low levels.
-     - tfs_integrator block bench (ron_reset_kohm, sag_100n_mv) and spike bench (error_100n_pct), slow_cold
+     - spike bench (error_100n_pct), slow_cold, and the planted fault reset_switch_standard_pmos, which puts this slip back
    * - DR2
      - A five-transistor stage with PMOS inputs at 0.4 V pulls its output only to its tail node, so it cannot switch an inverter on 1.98 V.
      - serious
@@ -76,12 +76,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The reset switch's n-well tied to the node is forward-biased by 0.5 V against vreset as the node falls, and floods the node.
      - serious
      - The reset switch's n-well is tied to vreset, and only the sense switch's well follows the node.
-     - tfs_integrator block bench (i_leak_pa) and dark bench, fast_hot
+     - spike bench (error_100n_pct), fast_hot, where a run with the well on the node never fired the 1 nA channel, and the tfs_integrator block bench (i_leak_pa)
    * - R2
      - A spike that starts after the photodiode is parked pulls req_n low and is then dropped with no request.
      - moderate
      - While reset is 0, the latch sets only while sense is 1.
-     - tfs_output block bench (latch truth table)
+     - park bench (late_request, the project's row park_blocks_request), every corner, and the tfs_output block bench
    * - R3
      - Signed error and shift figures pass large negative errors against a max-only row.
      - moderate

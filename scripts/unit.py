@@ -26,11 +26,12 @@ def section(name):
             yield line
 
 
-def header(corner, mismatch):
+def header(corner, seed):
     process, vdd, temp, res, cap = CORNERS[corner]
-    lines = list(section(process + ("_mm" if mismatch else "")))
+    lines = list(section(process + ("_mm" if seed else "")))
     if res != "typical":
         lines = [line.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}") for line in lines]
+    lines += [f".option seed={seed}"] if seed else []
     return lines + [f".temp {temp}", f".param vdd={vdd} vreset=0.9 vthreshold=0.4"]
 
 
@@ -42,12 +43,12 @@ def main():
     seed = int(sys.argv[3]) if len(sys.argv) > 3 else 0
     folder = ROOT / "build" / "unit" / deck.stem / (corner + (f"_seed{seed}" if seed else ""))
     folder.mkdir(parents=True, exist_ok=True)
-    text = deck.read_text().replace("$ROOT", str(ROOT))
+    text = os.path.expandvars(deck.read_text().replace("$ROOT", str(ROOT)))
     title, rest = text.split("\n", 1)
     rest = re.sub(r"(?m)^(\.include\s+['\"]?)(?!/)", lambda m: m[1] + str(deck.parent) + "/", rest)
-    body = [title, *header(corner, bool(seed)), rest]
+    body = [title, *header(corner, seed), rest]
     (folder / "deck.sp").write_text("\n".join(body))
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + (f"set rndseed={seed}\n" if seed else ""))
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     print(f"running {deck.name} at {corner} in {folder}", flush=True)
     run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(run.stdout + run.stderr)

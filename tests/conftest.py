@@ -19,6 +19,7 @@ def measures(bench):
 class Run:
     def __init__(self, figures, failed, log):
         self.figures, self.failed, self.log = figures, failed, log
+        self.errors = [line for line in log.split("\n") if re.search(r"(?i)\berror\b", line)]
 
 
 def simulate(case, bench, folder, params=None):

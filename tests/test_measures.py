@@ -6,22 +6,28 @@ def close(value, expected, tolerance=0.01):
     return abs(value - expected) <= tolerance * max(abs(expected), 1e-30)
 
 
+def clean(run):
+    assert not run.errors, run.errors
+    assert not run.failed, run.failed
+    return run
+
+
 # spike-time error against 1 nA
 
 def test_spike_error_known(sim):
-    run = sim("spike_stimulus.sp", "spike")
+    run = clean(sim("spike_stimulus.sp", "spike"))
     assert close(run.figures["error_100n_pct"], 3.0)
     assert close(run.figures["error_300n_pct"], 5.0)
     assert close(run.figures["t_spike_1n_us"], 100.0)
 
 
 def test_spike_error_early_is_positive(sim):
-    run = sim("spike_stimulus.sp", "spike", request_100n="2.93u")
+    run = clean(sim("spike_stimulus.sp", "spike", request_100n="2.93u"))
     assert close(run.figures["error_100n_pct"], 7.0)
 
 
 def test_spike_error_adds_dark_current(sim):
-    run = sim("spike_stimulus.sp", "spike", leak="10p")
+    run = clean(sim("spike_stimulus.sp", "spike", leak="10p"))
     expected = 100 * ((100e-9 + 10e-12) * 1.03e-6 / ((1e-9 + 10e-12) * 100e-6) - 1)
     assert close(run.figures["error_100n_pct"], expected)
     assert close(run.figures["i_dark_pa"], 10.0)
@@ -34,24 +40,24 @@ def test_spike_error_missing_request_fails(sim):
 
 
 def test_dark_error_both_signs(sim):
-    late = sim("dark_stimulus.sp", "dark", request_100p="1.082m")
+    late = clean(sim("dark_stimulus.sp", "dark", request_100p="1.082m"))
     assert close(late.figures["error_100p_pct"], 8.0)
 
 
 def test_dark_error_early(sim):
-    early = sim("dark_stimulus.sp", "dark", request_100p="0.852m")
+    early = clean(sim("dark_stimulus.sp", "dark", request_100p="0.852m"))
     assert close(early.figures["error_100p_pct"], 15.0)
 
 
 # enable to valid output
 
 def test_wakeup_later_below(sim):
-    run = sim("wakeup_stimulus.sp", "wakeup", above_end="0.8u", below_end="1.1u")
+    run = clean(sim("wakeup_stimulus.sp", "wakeup", above_end="0.8u", below_end="1.1u"))
     assert close(run.figures["t_valid_us"], 0.6, 0.02)
 
 
 def test_wakeup_later_above(sim):
-    run = sim("wakeup_stimulus.sp", "wakeup", above_end="1.3u", below_end="0.7u")
+    run = clean(sim("wakeup_stimulus.sp", "wakeup", above_end="1.3u", below_end="0.7u"))
     assert close(run.figures["t_valid_us"], 0.8, 0.02)
 
 
@@ -68,12 +74,12 @@ def test_wakeup_never_settles_late(sim):
 # power-down current
 
 def test_standby_set_worse(sim):
-    run = sim("standby_stimulus.sp", "standby", clear="20n", set="35n")
+    run = clean(sim("standby_stimulus.sp", "standby", clear="20n", set="35n"))
     assert close(run.figures["i_pd_na"], 35.0)
 
 
 def test_standby_clear_worse(sim):
-    run = sim("standby_stimulus.sp", "standby", clear="42n", set="7n")
+    run = clean(sim("standby_stimulus.sp", "standby", clear="42n", set="7n"))
     assert close(run.figures["i_pd_na"], 42.0)
 
 
@@ -86,7 +92,7 @@ def test_standby_latch_not_set_fails(sim):
 # whole channel
 
 def test_channel_in_order(sim):
-    run = sim("channel_stimulus.sp", "channel")
+    run = clean(sim("channel_stimulus.sp", "channel"))
     assert close(run.figures["t_spike_us"], 10.05)
 
 
@@ -108,7 +114,7 @@ def test_channel_not_idle(sim):
 # active power
 
 def test_power_known(sim):
-    run = sim("power_stimulus.sp", "power", channel="15u", reference="1u")
+    run = clean(sim("power_stimulus.sp", "power", channel="15u", reference="1u"))
     assert close(run.figures["p_active_uw"], 28.8)
 
 
@@ -121,15 +127,37 @@ def test_power_spike_during_window_fails(sim):
 # worst ripple phase
 
 def test_ripple_peak_between_steps(sim):
-    run = sim("ripple_stimulus.sp", "ripple")
+    run = clean(sim("ripple_stimulus.sp", "ripple"))
     assert close(run.figures["shift_pct"], 0.99, 0.005)
 
 
 def test_ripple_early_is_positive(sim):
-    run = sim("ripple_stimulus.sp", "ripple", sign=-1)
+    run = clean(sim("ripple_stimulus.sp", "ripple", sign=-1))
     assert close(run.figures["shift_pct"], 0.99, 0.005)
 
 
 def test_ripple_small_peak(sim):
-    run = sim("ripple_stimulus.sp", "ripple", peak="30n")
+    run = clean(sim("ripple_stimulus.sp", "ripple", peak="30n"))
     assert close(run.figures["shift_pct"], 0.297, 0.01)
+
+
+# request after parking
+
+def test_park_clean(sim):
+    run = clean(sim("park_stimulus.sp", "park"))
+    assert run.figures["late_request"] == 0
+
+
+def test_park_request_counts(sim):
+    run = clean(sim("park_stimulus.sp", "park", dip=0.1))
+    assert run.figures["late_request"] == 1
+
+
+def test_park_not_exercised_counts(sim):
+    run = clean(sim("park_stimulus.sp", "park", decision=-0.3))
+    assert run.figures["late_request"] == 1
+
+
+def test_park_node_below_old_threshold_counts(sim):
+    run = clean(sim("park_stimulus.sp", "park", node=0.39))
+    assert run.figures["late_request"] == 1

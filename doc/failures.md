@@ -5,3 +5,39 @@ Each entry names what failed, the run that showed it, its cause and its fix.
 ## Standard-threshold input pair has no headroom at slow_cold
 
 The plan put the preamplifier's input pair on pfet_01v8, for its lower mismatch. A DC sweep of single devices at ss, -20 C (drain at 0.8 V, source tied to bulk, 3 uA) needed a source-gate voltage of 1.06 V for W=20 L=0.5 and 1.16 V for W=10 L=1. With both gates near the 0.4 V threshold, the common source then sits at about 1.5 V, which leaves about 0.1 V for a cascoded tail on a 1.62 V supply. The tail falls out of saturation and the preamplifier loses its gain. The same sweep gave 0.70 V for pfet_01v8_lvt, so the pair, and the output stage's pair that also sits at 0.4 V, are pfet_01v8_lvt. Its larger mismatch constant (1.96 mV for one W=5 L=4 device against 2.09 mV for a pfet_01v8 of half that area, 40 draws at tt_mm) is paid for with gate area, sized against the spike-time sigma row.
+
+## One wide current source does not scale from the unit
+
+The bias lines were first specified so that a block needing k uA would use one PMOS source of k times the unit width. A DC run at typical gave 1.54, 2.63 and 3.84 uA for W=4, 8 and 12 at L=2 against 1 uA for the W=2 unit, because the kit's models change bin and narrow-width behaviour with W. Multi-finger devices stopped on a fatal model check instead. Every tail is now built from k separate unit stacks (W=2 L=2 under W=2 L=0.5), and the bias cell's own replica is widened to 3.6 um so that the unit carries 1.01 to 1.05 uA at the three corners.
+
+## Bias lines too slow to wake
+
+With two 1 uA branches, pbias could not settle within 2% in 0.35 us behind 1 pF of gate load (the tfs_bias block bench, swept over loads). The branches were split 1.5 uA for pbias and 0.5 uA for pcas, and each line got a wake-up kick, a pull-down from en rising that a replica of the line ends and latches off until the next power-down. The block bench then settled in 0.16 to 0.19 us at the three corners.
+
+## Miller compensation of the CMFB hid a right-half-plane pole
+
+A Miller capacitor around a high-impedance error amplifier output left a local positive loop inside the probe point, and the double-injection loop gain showed a right-half-plane pole with no meaningful margin (tfs_cmfb block bench). The error amplifier now ends in a diode-connected NMOS that mirrors into the loads, with a 290 fF MIM capacitor on the sense midpoint for the dominant pole and another from vcmfb to the midpoint for a zero on the vcmfb pole. The block bench gave 61 to 69 degrees at balance and 82 to 93 degrees fully steered.
+
+## CMFB error pair and output-stage pair out of headroom at fast_hot
+
+With their n-wells on their common sources, the CMFB error pair left only about 0.1 V above vcmfb, and the output stage's pfet_01v8_lvt pair, at 0.24 V of source-gate voltage, dropped out of saturation with an offset of about -60 mV (block benches at ff, 1.98 V, 85 C). Both wells now sit at vdd, where the body effect lifts the common source most at the high supply, and slow_cold keeps its headroom.
+
+## Low-threshold decision inverter leaked in power-down
+
+The pfet_01v8_lvt pull-up that moves the decision inverter's trip point to about 1 V leaked 68 nA at fast_hot with en low (tfs_output block bench). A pfet_01v8_hvt header gated by the inverted en now cuts it, and the cell draws 2.6 nA in power-down there.
+
+## Latch glitch when reset falls while parked
+
+With spike set, reset falling while sense was 0 could briefly clear the latch, because the hold path briefly saw neither reset nor sense. A decision device in the hold path keeps spike at its rail, which the tfs_output block bench checked at the three corners.
+
+## Small high-threshold switch fails the model check
+
+pfet_01v8_hvt at W=0.42 L=0.5 stopped ngspice on a fatal BSIM parameter check at slow_cold. Every lone high-threshold switch is at least 1 um wide.
+
+## Bench failures
+
+The dark bench first stopped with a time step too small at 230 us at 85 C. The 1 nA channel had fired at about 100 us and its photocurrent then drove the node and the photodiode below vss. Every bright channel in the spike and dark benches is now reset and parked soon after its spike, as the sequencer would do.
+
+The spike bench first ran with a 10 ns maximum step. A run of the 100 nA and 300 nA channels at 0.2 ns moved their request by 1.6 and 4.6 ns, which is 0.16% and 1.4% of their spike times. The bright channels now run at 0.25 ns in a transient of their own.
+
+The first planted circuit fault tied the reset switch's n-well to the node. At fast_hot the 1 nA channel then never fired, so the spike bench's run failed instead of giving a figure over the limit, which is no catch. The planted fault is now the slip of DR1, a standard-threshold reset PMOS with its well on vdd, which gave an error of 11.1% at 100 nA at slow_cold in a run of the spike bench.

@@ -1,0 +1,80 @@
+# calmspike
+
+calmspike is a time-to-first-spike readout channel for one photodiode, built as a hard macro on SKY130 at 1.8 V. The channel resets a 200 fF integration node to 0.9 V, lets the photocurrent discharge it, and pulls an open-drain request low when the node crosses a 0.4 V threshold. The spike time is t = C·ΔV/Iph with ΔV = 0.5 V, so 1 nA gives 100 us, 10 nA gives 10 us and 100 nA gives 1 us. A SystemVerilog sequencer, clocked at 10 MHz, wakes the channel, holds the reset for 16 clocks, raises the request on a spike and powers the channel down once the request is acknowledged.
+
+The comparator is a constant-lag differential design. The two res_high_po resistors that sense the preamplifier's output common mode are also its differential load, so the preamplifier has a gain of about 9 and an output pole near 28 MHz. Its lag is a few nanoseconds and nearly independent of the ramp rate, and the fully differential path, referenced to the threshold line, rejects supply ripple.
+
+## Block diagram
+
+```
+            vreset   vthreshold                 ibias
+              |          |                        |
+   pd ---[sense]---+     |                   +----------+
+   vpark -[park]   |     |                   | tfs_bias |--- pbias, pcas to every block
+              [reset]    |                   +----------+
+                   |     |
+               vint+-----|--------+
+                   |     |        |
+                 MIM     |   +-----------+   outp/outn  +------------+     spike
+                   |     +---| tfs_preamp|------+-------| tfs_output |---> req_n (open drain)
+                  vss        +-----------+      |       +------------+
+               tfs_integrator      ^ vcmfb  +----------+   ^ en, reset, sense
+                                   +--------| tfs_cmfb |   |
+                                            +----------+   |
+                                                      tfs_sequencer (10 MHz)
+```
+
+| Block | File | Contents |
+|---|---|---|
+| tfs_bias | cells/tfs_bias.spice | Self-cascode NMOS input mirror, low-voltage cascoded PMOS bias lines, power-down clamps, wake-up kick |
+| tfs_integrator | cells/tfs_integrator.spice | MIM node capacitor, reset and sense transmission gates with low-threshold PMOS halves in their own wells, stacked park switch |
+| tfs_preamp | cells/tfs_preamp.spice | pfet_01v8_lvt pair in a well tied to its common source, cascoded 6 uA tail, NMOS loads driven by the CMFB |
+| tfs_cmfb | cells/tfs_cmfb.spice | res_high_po sense resistors, PMOS-input error amplifier with a diode output, MIM compensation |
+| tfs_output | cells/tfs_output.spice | PMOS-input differential-to-single-ended stage, common-source rail-to-rail stage, latch, open-drain request |
+| tfs_channel | cells/tfs_channel.spice | Top level that only wires the five blocks |
+| tfs_sequencer | logic/tfs_sequencer.sv | Wake-up sequencer, with logic/tfs_sequencer_cosim.v as its d_cosim wrapper |
+
+## Ports of tfs_channel
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| ibias | input | 1 uA reference current into the pin |
+| vreset | input | reset level, 0.9 V |
+| vthreshold | input | threshold, 0.4 V, also the preamplifier's output common mode |
+| pd | inout | photodiode cathode, anode at vss |
+| vpark | input | rail for the parked photodiode |
+| en | input | 1 powers the bias, preamplifier, CMFB and output stage |
+| reset | input | 1 holds the node at vreset, makes spike transparent and releases req_n |
+| sense | input | 1 puts the photodiode on the node, 0 parks it |
+| spike | output | decision, transparent while reset is 1, else latched from the first crossing while sense is 1 |
+| req_n | output | open-drain request, low while spike is 1, en is 1 and reset is 0 |
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Verilator, GNU make, Python 3 with pytest, and `signoff`, the sign-off command that judges the project. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every failure is on the list in signoff/pending.
+
+Two commands do the work on a fresh machine:
+
+```
+make channel     # builds the sequencer for d_cosim and runs the whole circuit at typical, printing t_spike_us
+make check       # what CI runs: the measurement tests, then signoff run on signoff/calmspike.toml, then the pending list
+```
+
+While you design, run one bench at one corner with `make sim BENCH=spike CORNER=slow_cold`, or one block bench with `make unit BLOCK=tfs_preamp CORNER=fast_hot`. `.ci/run` installs the tools that the project can install and calls `make check`.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit per block, with the reason for each size beside the device |
+| logic/ | the sequencer and its d_cosim wrapper |
+| benches/ | one ngspice deck per figure of the specification, and benches/fixtures.spice with the photodiode, references, logic drivers and request row |
+| benches/unit/ | block benches, run by scripts/unit.py |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | tests of the benches' measurements on stimuli with known answers, and planted faults |
+| doc/ | design review table and design failures |
