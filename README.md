@@ -52,7 +52,25 @@ The comparator is a constant-lag differential design. The two res_high_po resist
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one `signoff run signoff/calmspike.toml` of commit b0a24ef on 2026-12-20, on the schematic netlists with estimated wire loads, since no block is drawn yet. Worst is over the typical, slow_cold (ss, 1.62 V, -20 C, passives high) and fast_hot (ff, 1.98 V, 85 C, passives low) corners. The verdict of that run was SIGNOFF OPEN, with the rows still to be built listed in signoff/pending.
+
+| Row | Limit | Worst | Where | Range over corners |
+|---|---|---|---|---|
+| Whole circuit with the sequencer at 10 nA, spike time | 9 to 11 us at typical | 9.84 us | typical | |
+| The same over process, supply and temperature | 7.5 to 12.5 us | 8.47 us | fast_hot | 8.47 to 10.73 us |
+| Spike-time error at 100 nA against 1 nA | at most 5% | 2.03% | fast_hot | 1.50 to 2.03% |
+| Spike-time error at 300 nA (stretch) | at most 5% | 3.98% | fast_hot | 3.01 to 3.98% |
+| Spike-time error at 100 pA, 85 C (stretch) | at most 10% | 2.96% | fast_hot | 2.70 to 2.96% |
+| Spike-time shift under 20 mVpp 5 MHz ripple, worst phase | at most 1% | 0.079% | slow_cold | 0.051 to 0.079% |
+| CMFB phase margin, balanced and fully steered | at least 50 deg | 64.0 deg | slow_cold | 64.0 to 72.2 deg |
+| Enable to valid output at 20 mV overdrive | at most 1 us | 0.121 us | slow_cold | 0.106 to 0.121 us |
+| Power-down current | at most 50 nA | 2.72 nA | fast_hot | |
+| Active power, reference included | at most 36 uW | 27.3 uW | typical | |
+| Spike-time sigma over mean at 1 nA, 30 mismatch samples | at most 1% | 0.78% | typical | |
+| Input-referred noise, from .noise, 1 kHz to 1 GHz (stretch) | reported | 280 uV rms | typical | 230 to 351 uV rms |
+| No request after parking (project row) | 0 | 0 | every corner | |
+
+The Verilog-A model, the sequencer's own benches, its OpenROAD flow and the layouts are not built yet, so their rows are listed in signoff/pending.
 
 ## Using it
 
