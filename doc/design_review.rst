@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and again by a second reading of the plan. Each finding below has a concrete failing case. The fix is in the design, and the last column names the run whose figure shows it. Findings marked as serious must have such a run at the corner where they fail.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and again by a second reading of the plan. Each finding below has a concrete failing case. The fix is in the design, and the last column names the run whose figure shows it. Findings marked as serious name a run at the corner where they fail. Figures in the last column are from the signoff run of commit b0a24ef on the schematic, unless a block bench is named.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - At slow_cold the reset and sense switches pass 0.9 V with an NMOS at 0.72 V of gate drive and a PMOS with its well at vdd. Ron reaches megohms and the reset level sags with the photocurrent.
      - serious
      - Each switch has a pfet_01v8_lvt half in its own n-well with no body effect, and an NMOS half for low levels.
-     - spike bench (error_100n_pct), slow_cold, and the planted fault reset_switch_standard_pmos, which puts this slip back
+     - spike bench (error_100n_pct), slow_cold: 1.50%. The planted fault reset_switch_standard_pmos puts the slip back and read 11.1% there
    * - DR2
      - A five-transistor stage with PMOS inputs at 0.4 V pulls its output only to its tail node, so it cannot switch an inverter on 1.98 V.
      - serious
      - The second stage ends in a common-source stage with a current-source load, rail to rail.
-     - wakeup bench (t_valid_us) and channel bench (t_spike_us), fast_hot
+     - wakeup bench (t_valid_us), fast_hot: 0.114 us, and channel bench (t_spike_us), fast_hot: 8.47 us
    * - DR3
      - A loop break at the error amplifier's high-impedance output, or a series voltage injection there, does not give the loop's margin.
      - moderate
@@ -36,12 +36,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - With reset low at enable, a start-up glitch sets the latch and the wake-up figure reads the glitch.
      - serious
      - spike is transparent while reset is 1 and req_n is blocked. The bench follows the sequence, with one channel for each sign.
-     - wakeup bench (t_valid_us), every corner
+     - wakeup bench (t_valid_us), slow_cold: 0.121 us, the worst corner
    * - DR6
      - The second stage's output floats in power-down, so the inverter after it conducts.
      - serious
      - An en-driven device pulls that output to the level that gives spike = 0. The standby bench starts from both output states.
-     - standby bench (i_pd_na), fast_hot
+     - standby bench (i_pd_na), fast_hot: 2.72 nA, the worse of the two states
    * - DR7
      - A stop in the window between req_n falling and the sequencer's request drops en without an acknowledge, and an early ack pulse is lost.
      - moderate
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A pfet_01v8_lvt pair at 15 fF of gate cannot meet the spike sigma.
      - serious
      - The pair is sized for matching. See DR13 for the device type.
-     - match bench (t_spike_us sigma/mean), typical with 30 samples
+     - match bench (t_spike_us sigma/mean), typical with 30 samples: 0.78%
    * - DR11
      - Eight phases 25 ns apart can read a true 1.0% ripple shift as 0.75%.
      - moderate
@@ -96,4 +96,4 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The pfet_01v8 pair chosen for DR10 needs 1.06 to 1.16 V of source-gate voltage at ss, -20 C, so its common source sits near 1.5 V and the tail has no headroom at 1.62 V.
      - serious
      - The preamplifier and output-stage pairs are pfet_01v8_lvt, with W*L of 20 um2 each.
-     - tfs_preamp block bench (gain_vv) and cmfb bench, slow_cold
+     - tfs_preamp block bench, slow_cold: gain 9.1. cmfb bench, slow_cold: 64.0 degrees
