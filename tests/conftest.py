@@ -10,10 +10,11 @@ FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
 def measures(bench):
-    """The measuring cards of a bench deck (.meas and behavioural probes), continuation lines joined."""
+    """The measuring cards of a bench deck, continuation lines joined: .meas, .csparam, behavioural
+    probes, injection probes and the .control block."""
     text = (ROOT / "benches" / f"{bench}.sp").read_text().replace("\n+", " ")
     control = re.findall(r"(?ims)^\.control\b.*?^\.endc\b", text)
-    return [line for line in text.split("\n") if line.lower().startswith((".meas", "b"))] + control
+    return [line for line in text.split("\n") if line.lower().startswith((".meas", ".csparam", "b", "vprobe", "iprobe"))] + control
 
 
 class Run:

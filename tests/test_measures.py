@@ -1,4 +1,6 @@
 """Bench measurements against stimuli with known answers"""
+import math
+
 import pytest
 
 
@@ -161,3 +163,46 @@ def test_park_not_exercised_counts(sim):
 def test_park_node_below_old_threshold_counts(sim):
     run = clean(sim("park_stimulus.sp", "park", node=0.39))
     assert run.figures["late_request"] == 1
+
+
+# CMFB loop gain by double injection
+
+def two_pole_margin(gain, pole1, pole2):
+    """Phase margin in degrees and crossover in Hz of gain/((1+jf/p1)(1+jf/p2))."""
+    low, high = 1.0, 1e11
+    for _ in range(200):
+        middle = (low * high) ** 0.5
+        size = gain / abs((1 + 1j * middle / pole1) * (1 + 1j * middle / pole2))
+        low, high = (middle, high) if size > 1 else (low, middle)
+    phase = -math.degrees(math.atan(low / pole1) + math.atan(low / pole2))
+    return 180 + phase, low
+
+
+def test_cmfb_known_loop_steered_worse(sim):
+    run = clean(sim("cmfb_stimulus.sp", "cmfb"))
+    balance, unity = two_pole_margin(100, 100e3, 10e6)
+    steered, _ = two_pole_margin(100 * 0.9 / 0.4, 100e3, 10e6)
+    assert close(run.figures["pm_balance_deg"], balance, 0.02)
+    assert close(run.figures["pm_steered_deg"], steered, 0.02)
+    assert close(run.figures["phase_margin_deg"], steered, 0.02)
+    assert close(run.figures["unity_balance_mhz"], unity / 1e6, 0.03)
+    assert close(run.figures["dc_gain_balance_db"], 40.0, 0.01)
+
+
+def test_cmfb_known_loop_balance_worse(sim):
+    run = clean(sim("cmfb_stimulus.sp", "cmfb", vreset=0.2))
+    balance, _ = two_pole_margin(100, 100e3, 10e6)
+    assert close(run.figures["phase_margin_deg"], balance, 0.02)
+    assert run.figures["pm_steered_deg"] > balance + 5
+
+
+def test_cmfb_unstable_loop_reads_low(sim):
+    run = clean(sim("cmfb_stimulus.sp", "cmfb", gain=10000, pole2="1meg"))
+    expected, _ = two_pole_margin(10000, 100e3, 1e6)
+    assert close(run.figures["pm_balance_deg"], expected, 0.05)
+    assert run.figures["phase_margin_deg"] < 10
+
+
+def test_cmfb_no_crossover_fails(sim):
+    run = sim("cmfb_stimulus.sp", "cmfb", gain=0.5)
+    assert run.failed or run.errors

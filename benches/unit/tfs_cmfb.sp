@@ -1,103 +1,0 @@
-* tfs_cmfb loop gain bench
-
-.include ../../cells/tfs_bias.spice
-.include ../../cells/tfs_preamp.spice
-.include ../../cells/tfs_cmfb.spice
-
-* supply and enable
-vsupply vdd 0 {vdd}
-venable enable_source 0 {vdd}
-renable enable_source en 1k
-
-* bias cell from a 1 uA reference on its own supply
-vreference_supply reference_supply 0 {vdd}
-ireference reference_supply ibias 1u
-xbias vdd 0 ibias en pbias pcas tfs_bias
-
-* threshold line
-vthreshold_source threshold_source 0 {vthreshold}
-rthreshold threshold_source threshold 10k
-cthreshold threshold 0 1p
-
-* integration node held by the bench
-vnode node 0 {vthreshold}
-
-* blocks under test
-xpreamp vdd 0 threshold node outp outn preamp_gate pbias pcas en tfs_preamp
-xcmfb vdd 0 outp outn threshold cmfb_drive pbias pcas en tfs_cmfb
-
-* output stage input load
-cload_p outp 0 10f
-cload_n outn 0 10f
-
-* loop probe at vcmfb
-* The 0 V source carries the voltage injection and the current source the
-* current injection, with the loop closed in both runs.
-vprobe preamp_gate cmfb_drive dc 0 ac 1
-iprobe 0 cmfb_drive dc 0 ac 0
-
-* node levels for the two cases
-.csparam level_balance={vthreshold}
-.csparam level_steered={vreset}
-
-.control
-save v(cmfb_drive) v(preamp_gate) i(vprobe)
-
-* balance, voltage then current injection
-alter vnode dc = level_balance
-alter vprobe ac = 1
-alter iprobe ac = 0
-ac dec 40 1k 10g
-alter vprobe ac = 0
-alter iprobe ac = 1
-ac dec 40 1k 10g
-
-* steered, voltage then current injection
-alter vnode dc = level_steered
-alter vprobe ac = 1
-alter iprobe ac = 0
-ac dec 40 1k 10g
-alter vprobe ac = 0
-alter iprobe ac = 1
-ac dec 40 1k 10g
-
-* loop gain by Tian's double injection
-* With the voltage injected, Tv = -v(cmfb_drive)/v(preamp_gate). With the
-* current injected into cmfb_drive, Ti is the current into the error amplifier
-* side over the current through vprobe into the load gates. Then
-* T = (Tv*Ti - 1)/(Tv + Ti + 2), positive at low frequency.
-let voltage_gain_balance = -ac1.v(cmfb_drive)/ac1.v(preamp_gate)
-let current_gain_balance = (1 + ac2.i(vprobe))/(-ac2.i(vprobe))
-let loop_balance = (voltage_gain_balance*current_gain_balance - 1)/(voltage_gain_balance + current_gain_balance + 2)
-let voltage_gain_steered = -ac3.v(cmfb_drive)/ac3.v(preamp_gate)
-let current_gain_steered = (1 + ac4.i(vprobe))/(-ac4.i(vprobe))
-let loop_steered = (voltage_gain_steered*current_gain_steered - 1)/(voltage_gain_steered + current_gain_steered + 2)
-let loop_balance_db = db(loop_balance)
-let loop_balance_phase = 180/pi*cph(loop_balance)
-let loop_steered_db = db(loop_steered)
-let loop_steered_phase = 180/pi*cph(loop_steered)
-
-* crossover and margin
-meas ac unity_balance_hz when loop_balance_db=0 fall=1
-meas ac phase_balance find loop_balance_phase when loop_balance_db=0 fall=1
-meas ac unity_steered_hz when loop_steered_db=0 fall=1
-meas ac phase_steered find loop_steered_phase when loop_steered_db=0 fall=1
-meas ac balance_low_db find loop_balance_db at=1k
-meas ac steered_low_db find loop_steered_db at=1k
-let pm_balance_deg = 180 + phase_balance
-let pm_steered_deg = 180 + phase_steered
-let phase_margin_deg = min(pm_balance_deg, pm_steered_deg)
-let dc_gain_balance_db = balance_low_db
-let dc_gain_steered_db = steered_low_db
-let unity_balance_mhz = unity_balance_hz/1e6
-let unity_steered_mhz = unity_steered_hz/1e6
-echo "phase_margin_deg = $&phase_margin_deg"
-echo "pm_balance_deg = $&pm_balance_deg"
-echo "pm_steered_deg = $&pm_steered_deg"
-echo "unity_balance_mhz = $&unity_balance_mhz"
-echo "unity_steered_mhz = $&unity_steered_mhz"
-echo "dc_gain_balance_db = $&dc_gain_balance_db"
-echo "dc_gain_steered_db = $&dc_gain_steered_db"
-.endc
-
-.end

@@ -2,7 +2,7 @@
 
 calmspike is a time-to-first-spike readout channel for one photodiode, built as a hard macro on SKY130 at 1.8 V. The channel resets a 200 fF integration node to 0.9 V, lets the photocurrent discharge it, and pulls an open-drain request low when the node crosses a 0.4 V threshold. The spike time is t = C·ΔV/Iph with ΔV = 0.5 V, so 1 nA gives 100 us, 10 nA gives 10 us and 100 nA gives 1 us. A SystemVerilog sequencer, clocked at 10 MHz, wakes the channel, holds the reset for 16 clocks, raises the request on a spike and powers the channel down once the request is acknowledged.
 
-The comparator is a constant-lag differential design. The two res_high_po resistors that sense the preamplifier's output common mode are also its differential load, so the preamplifier has a gain of about 9 and an output pole near 28 MHz. Its lag is a few nanoseconds and nearly independent of the ramp rate, and the fully differential path, referenced to the threshold line, rejects supply ripple.
+The comparator is a constant-lag differential design. The two res_high_po resistors that sense the preamplifier's output common mode are also its differential load, so the preamplifier has a gain of 8.7 and an output pole at 27.5 MHz (tfs_preamp block bench at typical). Its lag is a few nanoseconds and nearly independent of the ramp rate, and the fully differential path, referenced to the threshold line, rejects supply ripple.
 
 ## Block diagram
 
@@ -83,7 +83,7 @@ make channel     # builds the sequencer for d_cosim and runs the whole circuit a
 make check       # what CI runs: the measurement tests, then signoff run on signoff/calmspike.toml, then the pending list
 ```
 
-While you design, run one bench at one corner with `make sim BENCH=spike CORNER=slow_cold`, or one block bench with `make unit BLOCK=tfs_preamp CORNER=fast_hot`. `.ci/run` installs the tools that the project can install and calls `make check`.
+While you design, run one bench at one corner with `make sim BENCH=spike CORNER=slow_cold`, or one block bench with `make unit BLOCK=tfs_preamp CORNER=fast_hot`. The CMFB has no block bench of its own, because the cmfb bench already holds the bias, preamplifier, CMFB and output stage alone. `.ci/run` installs the tools that the project can install and calls `make check`.
 
 ## Files
 

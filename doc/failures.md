@@ -16,7 +16,7 @@ With two 1 uA branches, pbias could not settle within 2% in 0.35 us behind 1 pF 
 
 ## Miller compensation of the CMFB hid a right-half-plane pole
 
-A Miller capacitor around a high-impedance error amplifier output left a local positive loop inside the probe point, and the double-injection loop gain showed a right-half-plane pole with no meaningful margin (tfs_cmfb block bench). The error amplifier now ends in a diode-connected NMOS that mirrors into the loads, with a 290 fF MIM capacitor on the sense midpoint for the dominant pole and another from vcmfb to the midpoint for a zero on the vcmfb pole. The block bench gave 61 to 69 degrees at balance and 82 to 93 degrees fully steered.
+A Miller capacitor around a high-impedance error amplifier output left a local positive loop inside the probe point, and the double-injection loop gain showed a right-half-plane pole with no meaningful margin (the CMFB loop-gain bench, during design). The error amplifier now ends in a diode-connected NMOS that mirrors into the loads, with a 290 fF MIM capacitor on the sense midpoint for the dominant pole and another from vcmfb to the midpoint for a zero on the vcmfb pole. The cmfb bench, with the output stage as load, gave 64.0 to 72.2 degrees over the three corners in the signoff run of commit b0a24ef.
 
 ## CMFB error pair and output-stage pair out of headroom at fast_hot
 
@@ -28,7 +28,7 @@ The pfet_01v8_lvt pull-up that moves the decision inverter's trip point to about
 
 ## Latch glitch when reset falls while parked
 
-With spike set, reset falling while sense was 0 could briefly clear the latch, because the hold path briefly saw neither reset nor sense. A decision device in the hold path keeps spike at its rail, which the tfs_output block bench checked at the three corners.
+With spike set, reset falling while sense was 0 could briefly clear the latch, because the hold path briefly saw neither reset nor sense. A decision device in the hold path keeps spike at its rail. A separate run of the output stage showed this at the three corners. The tfs_output block bench does not keep that case.
 
 ## Small high-threshold switch fails the model check
 
