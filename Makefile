@@ -21,8 +21,8 @@ $(COSIM): $(LOGIC)
 
 # whole circuit at one corner
 channel: cosim
-	signoff sim $(CONFIG) channel --corner $(CORNER) | tee $(BUILD)/channel.log
-	@grep -E '^t_spike_us' $(BUILD)/channel.log
+	signoff sim $(CONFIG) channel --corner $(CORNER) > $(BUILD)/channel.log 2>&1; status=$$?; cat $(BUILD)/channel.log; exit $$status
+	@grep -oE 't_spike_us=[-0-9.e+]+' $(BUILD)/channel.log
 
 # one bench at one corner
 sim: cosim
