@@ -6,7 +6,7 @@ BUILD := build
 COSIM := $(BUILD)/cosim/tfs_sequencer_cosim.so
 LOGIC := logic/tfs_sequencer_cosim.v logic/tfs_sequencer.sv
 
-.PHONY: all cosim channel sim unit test signoff pending check clean
+.PHONY: all cosim layout channel sim unit test signoff pending check clean
 
 all: cosim
 
@@ -19,6 +19,21 @@ $(COSIM): $(LOGIC)
 	cd $(BUILD)/cosim && ngspice -b -- vlnggen --top-module tfs_sequencer_cosim $(addprefix $(CURDIR)/,$(LOGIC)) > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	test -f $(COSIM) || (cat $(BUILD)/cosim/vlnggen.log; exit 1)
 
+# drawn blocks
+# Each script runs in build/layout, where Magic writes the block and the
+# generator cells that it places.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.mag,$(wildcard layout/tfs_*.tcl))
+
+layout: $(LAYOUTS)
+
+$(BUILD)/layout/%.mag: layout/%.tcl
+	@echo "drawing $*"
+	mkdir -p $(BUILD)/layout
+	rm -f $@
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || (cat $*.log; exit 1)
+	test -f $@ || (cat $(BUILD)/layout/$*.log; exit 1)
+
 # whole circuit at one corner
 channel: cosim
 	signoff sim $(CONFIG) channel --corner $(CORNER) > $(BUILD)/channel.log 2>&1; status=$$?; cat $(BUILD)/channel.log; exit $$status
@@ -28,9 +43,9 @@ channel: cosim
 sim: cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# one block bench at one corner
+# one block bench at one corner (bias, integrator, preamp, output)
 unit:
-	python3 scripts/unit.py benches/unit/$(BLOCK).sp $(CORNER)
+	signoff sim signoff/blocks.toml $(BLOCK) --corner $(CORNER)
 
 test:
 	python3 -m pytest -q tests

@@ -1,7 +1,9 @@
-* calmspike whole channel with its sequencer at 10 nA
+* calmspike whole channel with its sequencer
 
 .include ../cells/tfs_channel.spice
 .include fixtures.spice
+
+.param iph=10n
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -27,10 +29,10 @@ areceiver req_d ack_d receiver
 .model receiver d_buffer(rise_delay=300n fall_delay=300n input_load=1e-12)
 
 * channel
-xpixel en_in reset_in sense_in spike req_n vdd supply logic 0 bench_pixel iph=10n
+xpixel en_in reset_in sense_in spike req_n vdd supply logic 0 bench_pixel iph={iph}
 
 .tran 5n 20u
-.save v(xpixel.reset) v(xpixel.en) v(req_n) v(spike) v(req) v(ack) v(busy)
+.save v(xpixel.reset) v(xpixel.en) v(req_n) v(spike) v(req) v(ack) v(busy) v(xpixel.xdut.vint) v(xpixel.pd)
 
 * events of one frame
 .meas tran release when v(xpixel.reset)={vdd/2} fall=1
@@ -45,6 +47,11 @@ xpixel en_in reset_in sense_in spike req_n vdd supply logic 0 bench_pixel iph=10
 * spike time, valid only if the frame ran in order and ended idle
 .meas tran in_order param='(req_rise>request)*(ack_rise>req_rise)*(en_fall>ack_rise)'
 .meas tran idle param='(spike_end<0.1*vdd)*(req_n_end>0.9*vdd)*(busy_end<0.1*vdd)'
+.meas tran frame_done param='in_order*idle'
 .meas tran t_spike_us param='(request-release)*1e6*in_order*idle'
+
+* node and photodiode floor after the spike
+.meas tran node_floor_v min v(xpixel.xdut.vint) from=2u to=19.9u
+.meas tran pd_floor_v min v(xpixel.pd) from=2u to=19.9u
 
 .end

@@ -20,14 +20,14 @@ xdrive_reset reset_in reset logic 0 bench_driver
 xdrive_sense sense_in sense logic 0 bench_driver
 
 * references
-xreferences unused threshold ibias 0 supply bench_references reset_volts={vreset} threshold_volts={vthreshold}
+xreferences reset_line threshold ibias 0 supply bench_references reset_volts={vreset} threshold_volts={vthreshold}
 
 * integration node held by the bench
 vnode node 0 {vthreshold}
 
 * blocks under test, loaded by the output stage and the request row
 xbias vdd 0 ibias en pbias pcas tfs_bias
-xpreamp vdd 0 threshold node outp outn preamp_gate pbias pcas en tfs_preamp
+xpreamp vdd 0 threshold node outp outn preamp_gate pbias pcas en reset_line tfs_preamp
 xcmfb vdd 0 outp outn threshold cmfb_drive pbias pcas en tfs_cmfb
 xoutput vdd 0 outp outn pbias pcas en reset sense spike req_n tfs_output
 xrequest req_n supply 0 bench_request

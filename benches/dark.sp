@@ -3,6 +3,8 @@
 .include ../cells/tfs_channel.spice
 .include fixtures.spice
 
+.param iph=1n
+
 * supplies
 vsupply vdd 0 {vdd}
 vbench supply 0 {vdd}
@@ -13,27 +15,45 @@ ven en_in 0 pulse(0 {vdd} 0.2u 1n 1n 1 2)
 vreset reset_in 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 vsense sense_in 0 pulse(0 {vdd} 0.2u 1n 1n 1 2)
 
-* The 1 nA channel is reset and parked at 150 us, long after its spike, so that
-* its photocurrent does not drive the node below vss for the rest of the run.
-vreset_bright reset_bright 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 150u 0 150.001u {vdd})
-vsense_bright sense_bright 0 pwl(0 0 0.2u 0 0.201u {vdd} 150u {vdd} 150.001u 0)
-
-xpixel_1n en_in reset_bright sense_bright spike_1n req_n_1n vdd supply logic 0 bench_pixel iph=1n
-xpixel_100p en_in reset_in sense_in spike_100p req_n_100p vdd supply logic 0 bench_pixel iph=100p
+* one channel, run once at each current
+xpixel en_in reset_in sense_in spike req_n vdd supply logic 0 bench_pixel iph={iph}
 xreplica 0 bench_replica
 
-.tran 100n 1.4m
-.save v(xpixel_1n.reset) v(xpixel_100p.reset) v(req_n_1n) v(req_n_100p) i(v.xreplica.vhold)
+.save v(supply) v(xpixel.reset) v(req_n) i(v.xreplica.vhold)
 
-.meas tran release_1n when v(xpixel_1n.reset)={vdd/2} fall=1
-.meas tran release_100p when v(xpixel_100p.reset)={vdd/2} fall=1
-.meas tran request_1n when v(req_n_1n)={vdd/2} fall=1
-.meas tran request_100p when v(req_n_100p)={vdd/2} fall=1
-.meas tran dark avg i(v.xreplica.vhold) from=2u to=1m
+.control
+setplot const
+let half = 0
+let t_1n = 0
+let t_100p = 0
+let dark = 0
+
+* reference at 1 nA
+alterparam iph=1n
+reset
+tran 100n 125u
+let half[0] = v(supply)[0]/2
+meas tran release_1n when v(xpixel.reset)=half fall=1
+meas tran request_1n when v(req_n)=half fall=1
+let t_1n[0] = request_1n - release_1n
+destroy $curplot
+
+* 100 pA and the photodiode's dark current over its whole ramp
+alterparam iph=100p
+reset
+tran 100n 1.3m
+meas tran release_100p when v(xpixel.reset)=half fall=1
+meas tran request_100p when v(req_n)=half fall=1
+meas tran leak avg i(v.xreplica.vhold) from=2u to=1m
+let t_100p[0] = request_100p - release_100p
+let dark[0] = -leak
+destroy $curplot
 
 * error of Iph*t against 1 nA
-.meas tran i_dark_pa param='-dark*1e12'
-.meas tran t_spike_100p_us param='(request_100p-release_100p)*1e6'
-.meas tran error_100p_pct param='100*abs((100e-12-dark)*(request_100p-release_100p)/((1e-9-dark)*(request_1n-release_1n))-1)'
+let i_dark_pa = dark*1e12
+let t_spike_100p_us = t_100p*1e6
+let error_100p_pct = 100*abs((100e-12 + dark)*t_100p/((1e-9 + dark)*t_1n) - 1)
+print i_dark_pa t_spike_100p_us error_100p_pct
+.endc
 
 .end

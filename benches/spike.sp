@@ -3,6 +3,8 @@
 .include ../cells/tfs_channel.spice
 .include fixtures.spice
 
+.param iph=1n
+
 * supplies
 vsupply vdd 0 {vdd}
 vbench supply 0 {vdd}
@@ -13,20 +15,11 @@ ven en_in 0 pulse(0 {vdd} 0.2u 1n 1n 1 2)
 vreset reset_in 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 vsense sense_in 0 pulse(0 {vdd} 0.2u 1n 1n 1 2)
 
-* The bright channels are reset and parked soon after their spikes, so that
-* their photocurrent does not drive the node below vss for the rest of the run.
-vreset_100n reset_100n 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 3.5u 0 3.501u {vdd})
-vsense_100n sense_100n 0 pwl(0 0 0.2u 0 0.201u {vdd} 3.5u {vdd} 3.501u 0)
-vreset_300n reset_300n 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 2.6u 0 2.601u {vdd})
-vsense_300n sense_300n 0 pwl(0 0 0.2u 0 0.201u {vdd} 2.6u {vdd} 2.601u 0)
-
-* three channels
-xpixel_1n en_in reset_in sense_in spike_1n req_n_1n vdd supply logic 0 bench_pixel iph=1n
-xpixel_100n en_in reset_100n sense_100n spike_100n req_n_100n vdd supply logic 0 bench_pixel iph=100n
-xpixel_300n en_in reset_300n sense_300n spike_300n req_n_300n vdd supply logic 0 bench_pixel iph=300n
+* one channel, run once at each current
+xpixel en_in reset_in sense_in spike req_n vdd supply logic 0 bench_pixel iph={iph}
 xreplica 0 bench_replica
 
-.save v(supply) v(xpixel_1n.reset) v(xpixel_100n.reset) v(xpixel_300n.reset) v(req_n_1n) v(req_n_100n) v(req_n_300n) i(v.xreplica.vhold)
+.save v(supply) v(xpixel.reset) v(req_n) i(v.xreplica.vhold)
 
 .control
 * Vectors live in the constants plot, because every transient is destroyed once measured.
@@ -37,21 +30,30 @@ let t_100n = 0
 let t_300n = 0
 let dark = 0
 
-* bright channels at a fine step, which the comparator's few-ns lag needs
+* bright currents at a fine step, which the comparator's few-ns lag needs
+alterparam iph=100n
+reset
 tran 0.25n 3.6u
 let half[0] = v(supply)[0]/2
-meas tran release_100n when v(xpixel_100n.reset)=half fall=1
-meas tran request_100n when v(req_n_100n)=half fall=1
-meas tran release_300n when v(xpixel_300n.reset)=half fall=1
-meas tran request_300n when v(req_n_300n)=half fall=1
+meas tran release_100n when v(xpixel.reset)=half fall=1
+meas tran request_100n when v(req_n)=half fall=1
 let t_100n[0] = request_100n - release_100n
+destroy $curplot
+
+alterparam iph=300n
+reset
+tran 0.25n 3u
+meas tran release_300n when v(xpixel.reset)=half fall=1
+meas tran request_300n when v(req_n)=half fall=1
 let t_300n[0] = request_300n - release_300n
 destroy $curplot
 
-* dim channel and the photodiode's dark current
-tran 10n 140u
-meas tran release_1n when v(xpixel_1n.reset)=half fall=1
-meas tran request_1n when v(req_n_1n)=half fall=1
+* 1 nA and the photodiode's dark current
+alterparam iph=1n
+reset
+tran 10n 125u
+meas tran release_1n when v(xpixel.reset)=half fall=1
+meas tran request_1n when v(req_n)=half fall=1
 meas tran leak avg i(v.xreplica.vhold) from=2u to=100u
 let t_1n[0] = request_1n - release_1n
 let dark[0] = -leak

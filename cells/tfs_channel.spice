@@ -12,10 +12,10 @@
 xbias vdd vss ibias en pbias pcas tfs_bias
 
 * integration node
-xintegrator vdd vss vreset pd vpark reset sense vint tfs_integrator
+xintegrator vdd vss vreset pd vpark reset sense spike vint tfs_integrator
 
 * comparator
-xpreamp vdd vss vthreshold vint outp outn vcmfb pbias pcas en tfs_preamp
+xpreamp vdd vss vthreshold vint outp outn vcmfb pbias pcas en vreset tfs_preamp
 xcmfb vdd vss outp outn vthreshold vcmfb pbias pcas en tfs_cmfb
 xoutput vdd vss outp outn pbias pcas en reset sense spike req_n tfs_output
 

@@ -52,11 +52,4 @@ xzero_capacitor vcmfb sense sky130_fd_pr__cap_mim_m3_1 W=12 L=12 mult=1
 * minimum width, L=0.5 for low leakage
 xclamp vcmfb en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire estimate, removed when drawn
-cw_sense sense vss 3f
-* wire estimate, removed when drawn
-cw_vcmfb vcmfb vss 3f
-* wire estimate, removed when drawn
-cw_common common vss 2f
-
 .ends tfs_cmfb

@@ -1,19 +1,39 @@
 * tfs_integrator integration node
-.subckt tfs_integrator vdd vss vreset pd vpark reset sense vint
+.subckt tfs_integrator vdd vss vreset pd vpark reset sense spike vint
 
 * reset inverter
 * L=0.5 keeps the off device's leakage low
 Xreset_inverter_p reset_b reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xreset_inverter_n reset_b reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* sense inverter
-Xsense_inverter_p sense_b sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xsense_inverter_n sense_b sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* commutation gate
+* A spike latched while reset is low parks the photodiode at once, so a bright
+* pixel cannot drive the node below vss before the sequencer answers.
+* hold_n = not(spike and reset_b)
+Xhold_spike_p hold_n spike vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xhold_reset_p hold_n reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xhold_spike_n hold_n spike hold_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xhold_reset_n hold_stack reset_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sense_b = not(sense and hold_n)
+Xsense_gate_p1 sense_b sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsense_gate_p2 sense_b hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsense_gate_n1 sense_b sense sense_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsense_gate_n2 sense_stack hold_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* sense and park drivers
+* The park switch is driven one stage after the sense switch, so the
+* photodiode reaches the node before its park path opens. Opened first, the
+* park gates' channel charge drove pd to -0.2 V at fast_hot.
+Xsense_inverter_p sense_on sense_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsense_inverter_n sense_on sense_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpark_inverter_p park_on sense_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xpark_inverter_n park_on sense_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * integration capacitor
-* 7 x 7 um gives 102 fF, what is left of 200 fF after the photodiode (40),
-* the preamplifier input (30 to 60) and about 20 of switches and wiring
-Xnode_capacitor vint vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* 4.8 x 4.8 um gives 49 fF, what is left of 200 fF after the preamplifier
+* input (about 85 fF with its 40 um2 pair), the photodiode (40) and about 25 of
+* switches and wiring
+Xnode_capacitor vint vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 
 * reset switch
 * The n-well goes to vreset, never to vint. The node falls to 0.4 V while
@@ -29,13 +49,13 @@ Xreset_n vint reset vreset vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29
 * W=2 gives 8 kOhm at slow_cold
 Xsense_p vint sense_b pd vint sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * minimum width keeps two small junctions on the node
-Xsense_n vint sense pd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsense_n vint sense_on pd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * park switch
 * Two stacked L=4 devices leak 0.7 pA at zero gate voltage and 85 C, where a
 * short one would leak tens of picoamperes off pd and so off the node.
-Xpark_upper pd sense_b park_middle vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xpark_lower park_middle sense_b vpark vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpark_upper pd park_on park_middle vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpark_lower park_middle park_on vpark vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire estimate, removed when drawn
 cw_vint vint vss 5f

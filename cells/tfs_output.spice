@@ -23,16 +23,17 @@ xtail_cascode_4 tail pcas tail_cascode vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=
 * input pair
 * The wells sit on vdd, not on the tail. The body effect then lifts the tail
 * most at 1.98 V, where the pair would otherwise drop out of saturation.
-* W=6 L=0.5 weighs a 9 mV pair offset against the 7 fF it puts on each
-* preamplifier output
+* W=6 L=0.5 weighs a 5.5 mV device sigma, divided by the preamplifier gain,
+* against the 7 fF it puts on each preamplifier output. L=1 added 0.5% of
+* lag error at 300 nA (fast_hot) and took nothing measurable off the sigma.
 xpair_plus mirror inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpair_minus first inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * mirror load
 * low threshold keeps the pair drains low enough for its headroom
-* W=1 L=0.5 keeps first light, for a mirror offset near 11 mV
-xmirror_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmirror_out first mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W=2 L=1 halves the mirror's threshold sigma of W=1 L=0.5 (4.1 against 6.3 mV)
+xmirror_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmirror_out first mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * swing limit
 * A diode from the tail keeps first from falling far below its balanced level
@@ -43,7 +44,7 @@ xswing_limit tail tail first vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1
 * common-source stage
 * Equal to the mirror device, it sinks twice the 1 uA load at balance, so
 * second starts to fall just before first reaches the mirror level.
-xgain second first vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgain second first vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * one bias unit as load
 xload_source load_cascode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_cascode second pcas load_cascode vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -97,6 +98,12 @@ xrequest_spike request_stack spike_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 
 xrequest_reset request reset request_stack vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrequest_clear_spike request spike_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrequest_clear_reset request reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* decision hold
+* Once the request is up, second is pulled to the rail that reads as a
+* decision, so the decision inverter cannot rest mid-rail on a node that
+* the commutation froze just past the threshold.
+xdecision_hold second request vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * open-drain request
 * W=4 takes the 200 fF row through half supply 0.3 ns after its gate

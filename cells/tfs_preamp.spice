@@ -1,6 +1,6 @@
 * tfs_preamp preamplifier
 
-.subckt tfs_preamp vdd vss inp inn outp outn vcmfb pbias pcas en
+.subckt tfs_preamp vdd vss inp inn outp outn vcmfb pbias pcas en vwell
 
 * enable inverter
 * L=0.5 keeps the inverter leakage low in standby
@@ -26,11 +26,14 @@ xcascode_5 common pcas tail vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.5
 xcascode_6 common pcas tail vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
-* Both devices share one n-well tied to their common source, so the gate-to-bulk
-* capacitance of the node-side device does not couple the supply onto the node.
-* Low threshold for headroom at 0.4 V input and 1.62 V supply, W*L=20 for matching
-xinput_n outp inn common common sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xinput_p outn inp common common sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The shared n-well sits on vwell, the reset level, so the node-side gate never
+* rises above its bulk. With the well on the common source it went into
+* accumulation at the top of the ramp at fast_hot, and its threshold spread
+* became a charge spread of 0.65% in the spike time. A well on the tail node
+* coupled the supply instead. Low threshold for headroom at 0.4 V input and
+* 1.62 V supply. W*L=40 gives about 1.5 mV of threshold sigma a device.
+xinput_n outp inn common vwell sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xinput_p outn inp common vwell sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * load current sinks
 * L=4 keeps their gm near half the pair's, W*L=8 for matching, no larger

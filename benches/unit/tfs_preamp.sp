@@ -23,16 +23,20 @@ vthreshold_source threshold_source 0 {vthreshold}
 rthreshold threshold_source threshold 10k
 cthreshold threshold 0 1p
 
+* reset line, which holds the pair's n-well
+vreset_source reset_source 0 {vreset}
+rreset reset_source reset_line 1k
+
 * integration node
 * The series resistor is 1 Ohm while the node is driven and 1 GOhm while it
-* floats on its capacitor, as it does during integration. The 175 fF leaves
+* floats on its capacitor, as it does during integration. The 130 fF leaves
 * out the pair's own gate.
 vnode node_source 0 dc {vthreshold} ac 0
 rnode node_source node 1
-cnode node 0 175f
+cnode node 0 130f
 
 * blocks under test
-xpreamp preamp_supply 0 threshold node outp outn vcmfb pbias pcas en tfs_preamp
+xpreamp preamp_supply 0 threshold node outp outn vcmfb pbias pcas en reset_line tfs_preamp
 xcmfb cmfb_supply 0 outp outn threshold vcmfb pbias pcas en tfs_cmfb
 
 * output stage input load

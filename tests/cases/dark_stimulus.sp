@@ -1,5 +1,8 @@
 * dark bench stimulus with known crossing times
-.param vdd=1.8 release=2u request_1n=102u request_100p=1.002m leak=0
+.param vdd=1.8 iph=1n release=2u request_1n=102u request_100p=1.002m leak=0
+.param request_at={iph > 5e-10 ? request_1n : request_100p}
+
+vsupply supply 0 {vdd}
 
 * reset release at a channel pin
 .subckt fake_pixel ground at=2u
@@ -12,11 +15,9 @@ vhold cathode ground 0
 ileak cathode ground {leak}
 .ends
 
-xpixel_1n 0 fake_pixel at={release}
-xpixel_100p 0 fake_pixel at={release}
+* request of the current that the run sets
+xpixel 0 fake_pixel at={release}
 xreplica 0 fake_replica leak={leak}
-vrequest_1n req_n_1n 0 pwl(0 1.8 {request_1n} 1.8 {request_1n+1n} 0)
-vrequest_100p req_n_100p 0 pwl(0 1.8 {request_100p} 1.8 {request_100p+1n} 0)
+vrequest req_n 0 pwl(0 1.8 {request_at} 1.8 {request_at+1n} 0)
 
-.tran 100n 1.4m
 .end

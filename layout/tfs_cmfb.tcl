@@ -1,0 +1,208 @@
+expr {srand(303)}
+# tfs_cmfb: common-mode feedback, drawn from the kit's device generators.
+#
+# Floorplan (um, origin at the NMOS rail):
+#   left            the two 236 um sense resistors, interleaved as 2 x 10
+#                   straight 23.6 um bars in one p-tap ring, joined in series
+#                   by metal2 at the bar ends
+#   right, top      PMOS row in one n-well, vdd rail above:
+#                   inverter_p tail_1 cascode_1 error_ref | error_sense cascode_2 tail_2
+#   right, middle   routing channel: metal1 down/up from the devices, metal2 tracks
+#   right, lower    NMOS row, vss rail below: inverter_n clamp diode diode_dummy
+#   right, bottom   the two MIMs side by side (zero, sense), bottom plates on
+#                   the quiet side (sense and vss)
+# Transistors: one finger, gate along y, source/drain left and right on metal1,
+# each in its own guard ring (the generator's), tied to its rail on metal1.
+
+load tfs_cmfb
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+# a via of size s centred on (x, y), with metal pads d larger on each side
+proc via {layer lo hi x y s d} {
+    set h [expr {$s / 2.0}]
+    set p [expr {$h + $d}]
+    rect $lo [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    rect $hi [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+proc v1 {x y} { via via1 metal1 metal2 $x $y 0.26 0.05 }
+proc v2 {x y} { via via2 metal2 metal3 $x $y 0.32 0.05 }
+proc v3 {x y} { via via3 metal3 metal4 $x $y 0.32 0.05 }
+# metal1 line 0.3 wide along y at x
+proc vl {x y1 y2} { rect metal1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2 }
+# metal2 track 0.3 wide along x at y, with a via1 at each listed x
+proc track {y xs} {
+    set xs [lsort -real $xs]
+    rect metal2 [expr {[lindex $xs 0] - 0.18}] [expr {$y - 0.15}] \
+        [expr {[lindex $xs end] + 0.18}] [expr {$y + 0.15}]
+    foreach x $xs { v1 $x $y }
+}
+# place a generator cell with its origin at (cx, cy)
+proc place {name dev cx cy params} {
+    box 0 0 0 0
+    magic::gencell sky130::$dev $name {*}$params
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set dx [expr {$cx - ($x1 + $x2) / 400.0}]
+    set dy [expr {$cy - ($y1 + $y2) / 400.0}]
+    if {$dx >= 0} { move e ${dx}um } else { move w [expr {-$dx}]um }
+    if {$dy >= 0} { move n ${dy}um } else { move s [expr {-$dy}]um }
+    select clear
+}
+proc pin {name layer n x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make $n
+}
+
+# ---- rows and tracks -------------------------------------------------------
+set yn 0.0      ;# bottom of the NMOS p-wells
+set yp 6.6      ;# bottom of the PMOS n-wells
+set ytop 16.8   ;# top of the vdd rail
+# channel tracks (metal2)
+set L1 6.0; set L2 5.4; set L3 4.8; set L4 4.2; set L5 3.6; set L6 3.0
+
+set P {nf 1 guard 1 topc 0 botc 1 viagt 100}
+set N {nf 1 guard 1 topc 1 botc 0 viagb 100}
+
+# PMOS row: name device W L centre-x, left and right source/drain gap x
+set pmos {
+    inverter_p  sky130_fd_pr__pfet_01v8     0.42 0.5  1.05  -0.5  2.6
+    tail_1      sky130_fd_pr__pfet_01v8     2    2    4.9    2.6  7.2
+    cascode_1   sky130_fd_pr__pfet_01v8     2    0.5  8.75   7.2 10.3
+    error_ref   sky130_fd_pr__pfet_01v8_lvt 8    1   12.1   10.3 13.8
+    error_sense sky130_fd_pr__pfet_01v8_lvt 8    1   16.3   14.6 18.1
+    cascode_2   sky130_fd_pr__pfet_01v8     2    0.5 19.65  18.1 21.2
+    tail_2      sky130_fd_pr__pfet_01v8     2    2   23.5   21.2 25.8
+}
+foreach {name dev w l cx gl gr} $pmos {
+    place $name $dev $cx [expr {$yp + $w / 2.0 + 0.92}] [concat w $w l $l $P]
+    # source/drain out to the gaps, at one height for the whole row
+    set ye [expr {$yp + 1.31}]
+    rect metal1 [expr {$gl - 0.15}] [expr {$ye - 0.15}] [expr {$cx - $l / 2.0 - 0.03}] [expr {$ye + 0.15}]
+    rect metal1 [expr {$cx + $l / 2.0 + 0.03}] [expr {$ye - 0.15}] [expr {$gr + 0.15}] [expr {$ye + 0.15}]
+    # guard ring's metal1 up to the vdd rail
+    set hx [expr {$l / 2.0 + 0.69}]
+    rect metal1 [expr {$cx - $hx}] [expr {$yp + $w + 1.46}] [expr {$cx + $hx}] $ytop
+}
+rect nwell -1.25 $yp 26.45 16.44
+rect metal1 -1.0 [expr {$yp + 9.46}] 26.3 $ytop
+# vdd sources up to the rail
+vl 2.6 [expr {$yp + 1.16}] $ytop
+vl 25.8 [expr {$yp + 1.16}] $ytop
+
+# NMOS row
+set nmos {
+    inverter_n  sky130_fd_pr__nfet_01v8 0.42 0.5   1.05  -0.5  2.6
+    clamp       sky130_fd_pr__nfet_01v8 0.42 0.5   4.15   2.6  5.7
+    diode       sky130_fd_pr__nfet_01v8 0.75 4     9.0    5.7 12.3
+    diode_dummy sky130_fd_pr__nfet_01v8 0.75 4    15.6   12.3 18.9
+}
+foreach {name dev w l cx gl gr} $nmos {
+    place $name $dev $cx [expr {$yn + $w / 2.0 + 0.895}] [concat w $w l $l $N]
+    set ye [expr {$yn + 0.95}]
+    rect metal1 [expr {$gl - 0.15}] [expr {$ye - 0.15}] [expr {$cx - $l / 2.0 - 0.03}] [expr {$ye + 0.15}]
+    rect metal1 [expr {$cx + $l / 2.0 + 0.03}] [expr {$ye - 0.15}] [expr {$gr + 0.15}] [expr {$ye + 0.15}]
+}
+# vss rail over the guard rings' metal1, out to the resistor ring
+rect metal1 -3.38 -0.3 26.6 0.38
+vl 2.6 -0.3 1.1
+vl 12.3 -0.3 1.1
+
+# ---- channel ---------------------------------------------------------------
+set gp [expr {$yp + 0.8}]   ;# inside the PMOS gate contacts
+# gates down from the PMOS row
+foreach {x y} [list 4.9 $L1 23.5 $L1 8.75 $L2 19.65 $L2 16.3 $L6] { vl $x $y $gp }
+# source/drain gaps down from the PMOS row
+foreach {x y} [list 7.2 $L3 21.2 $L3 10.3 $L4 18.1 $L4 13.8 $L5 14.6 $L5] {
+    vl $x $y [expr {$yp + 1.46}]
+}
+# gates up from the NMOS row (W 0.42 and 0.75)
+vl 4.15 1.42 $L4
+vl 9.6 1.75 $L5
+vl 15.6 1.75 $L5
+# source/drain gaps up from the NMOS row
+vl 5.7 0.8 $L5
+vl 18.9 0.8 $L5
+# en_b: inverter drains straight down the left edge; en: the two gates
+vl -0.5 0.8 [expr {$yp + 1.46}]
+vl 1.05 1.42 $gp
+# vref: the error_ref gate
+vl 12.1 5.8 $gp
+
+track $L1 {4.9 23.5}
+track $L2 {8.75 19.65}
+track $L3 {7.2 21.2}
+track $L4 {10.3 18.1}
+track $L4 {-0.5 4.15}
+track $L5 {5.7 9.6 13.8}
+track $L5 {14.6 15.6 18.9}
+track $L6 {16.3}
+rect metal2 -2.78 [expr {$L6 - 0.15}] 16.3 [expr {$L6 + 0.15}]
+
+# ---- sense resistors -------------------------------------------------------
+# 20 bars of 23.6 um: even bars are sense_p (outp to sense), odd bars sense_n
+# (outn to sense); each runs bar to bar in series, 10 bars of 23.6 = 236 um.
+set xr -11.89; set yr 1.31; set lr 23.6
+place sense_pn sky130_fd_pr__res_high_po_0p35 $xr $yr \
+    [list l $lr nx 20 guard 1 viagr 100]
+proc bar {i} { return [expr {$::xr - 7.885 + 0.83 * $i}] }
+set ta [expr {$yr + $lr / 2.0 + 0.21}]   ;# top ends, two tracks
+set tb [expr {$yr + $lr / 2.0 + 1.41}]
+set ba [expr {$yr - $lr / 2.0 - 0.21}]   ;# bottom ends, two tracks
+set bb [expr {$yr - $lr / 2.0 - 1.41}]
+foreach i {0 4 8 12 16} { track $ta [list [bar $i] [bar [expr {$i + 2}]]] }
+foreach i {1 5 9 13 17} { track $tb [list [bar $i] [bar [expr {$i + 2}]]] }
+foreach i {2 6 10 14}   { track $ba [list [bar $i] [bar [expr {$i + 2}]]] }
+foreach i {3 7 11 15}   { track $bb [list [bar $i] [bar [expr {$i + 2}]]] }
+# sense: bars 18 and 19 joined at the bottom, out on metal2 to the metal3 spine
+rect metal1 [expr {[bar 18] - 0.125}] [expr {$ba - 0.3}] [expr {[bar 19] + 0.125}] [expr {$ba}]
+v1 [bar 19] $bb
+rect metal2 [bar 19] [expr {$bb - 0.15}] -2.6 [expr {$bb + 0.15}]
+v2 -2.6 $bb
+v2 -2.6 $L6
+rect metal3 -2.8 [expr {$bb - 0.25}] -2.2 [expr {$L6 + 0.25}]
+# outp and outn leave bars 0 and 1 downwards
+set yb [expr {$yr - 14.71 - 0.6}]
+foreach i {0 1} {
+    rect metal1 [expr {[bar $i] - 0.125}] $yb [expr {[bar $i] + 0.125}] [expr {$bb - 0.3}]
+}
+
+# ---- compensation capacitors -----------------------------------------------
+set yc -7.2
+place zero_capacitor sky130_fd_pr__cap_mim_m3_1 4.63 $yc {w 12 l 12}
+place sense_capacitor sky130_fd_pr__cap_mim_m3_1 19.69 $yc {w 12 l 12}
+# sense: zero capacitor's bottom-plate contact to the sense capacitor's top
+rect metal4 11.0 -9.0 13.4 -5.4
+# vcmfb: track L5 down to the zero capacitor's top plate
+v2 7.0 $L5
+rect metal3 6.8 0.24 7.2 $L5
+v3 7.0 0.45
+rect metal4 6.7 -2.0 7.3 0.66
+# vss: sense capacitor's bottom plate up to the rail
+rect metal3 25.9 -1.1 26.6 0.4
+v1 26.25 0.04
+v2 26.25 0.04
+
+# ---- ports, in the schematic's order ---------------------------------------
+pin vdd   metal1 1 0.0 16.3 1.0 16.8
+pin vss   metal1 2 -1.5 -0.3 -0.5 0.38
+pin outp  metal1 3 [expr {[bar 0] - 0.125}] $yb [expr {[bar 0] + 0.125}] [expr {$yb + 0.3}]
+pin outn  metal1 4 [expr {[bar 1] - 0.125}] $yb [expr {[bar 1] + 0.125}] [expr {$yb + 0.3}]
+pin vref  metal1 5 11.95 5.8 12.25 6.2
+pin vcmfb metal2 6 10.5 [expr {$L5 - 0.15}] 11.5 [expr {$L5 + 0.15}]
+pin pbias metal2 7 5.5 [expr {$L1 - 0.15}] 6.5 [expr {$L1 + 0.15}]
+pin pcas  metal2 8 11.0 [expr {$L2 - 0.15}] 12.0 [expr {$L2 + 0.15}]
+pin en    metal1 9 0.9 2.0 1.2 2.6
+
+select top cell
+drc check
+drc catchup
+set why [drc listall why]
+puts "tfs_cmfb: Magic DRC, [expr {[llength $why] / 2}] rule(s) violated"
+foreach {rule boxes} $why { puts "DRC: $rule at [llength $boxes] place(s)" }
+writeall force
+quit -noprompt
