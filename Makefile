@@ -6,7 +6,7 @@ BUILD := build
 COSIM := $(BUILD)/cosim/tfs_sequencer_cosim.so
 LOGIC := logic/tfs_sequencer_cosim.v logic/tfs_sequencer.sv
 
-.PHONY: all cosim layout channel sim unit test signoff pending check clean
+.PHONY: all cosim layout channel sim unit crossings sigma times test signoff pending check clean
 
 all: cosim
 
@@ -47,18 +47,46 @@ sim: cosim
 unit:
 	signoff sim signoff/blocks.toml $(BLOCK) --corner $(CORNER)
 
+# records outside CI: block benches at the crossing corners, the 200-sample
+# mismatch run, and the bench times of the last make check
+crossings:
+	python3 scripts/record.py crossings 4
+
+sigma:
+	python3 scripts/record.py sigma 4
+
+times:
+	python3 scripts/run_times.py
+
 test:
 	python3 -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	signoff run $(CONFIG)
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: cosim test
-	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+# every configuration side by side
+# The channel's configuration gets four cores and each other one, so the
+# 8-core machine stays near full without any run waiting for a core.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: cosim layout test
+	@mkdir -p $(BUILD)/check
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cores=1; \
+	  if [ $$name = calmspike ]; then cores=4; fi; \
+	  echo "signoff run $$config -j $$cores"; \
+	  ( signoff run $$config -j $$cores > $(BUILD)/check/$$name.log 2>&1; echo $$? > $(BUILD)/check/$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo; echo "== $$config"; cat $(BUILD)/check/$$name.log; \
+	  test "$$(cat $(BUILD)/check/$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; \
+	echo; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -9,9 +9,29 @@ xinverter_n en_b en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.
 
 * common-mode sense resistors
 * The two resistors are also the preamplifier's differential load, so their
-* length sets its gain and its output pole. l=236 gives 220 kOhm each.
-xsense_p outp sense vss sky130_fd_pr__res_high_po w=0.35 l=236
-xsense_n sense outn vss sky130_fd_pr__res_high_po w=0.35 l=236
+* length sets its gain and its output pole. Each is ten interleaved bars of
+* 23.6 um in series, as drawn, 244 kOhm at typical with the contacts between
+* the bars.
+xsense_p1 outp sense_p1 vss sky130_fd_pr__res_high_po w=0.35 l=23.6
+xsense_p2 sense_p1 sense_p2 vss sky130_fd_pr__res_high_po w=0.35 l=23.6
+xsense_p3 sense_p2 sense_p3 vss sky130_fd_pr__res_high_po w=0.35 l=23.6
+xsense_p4 sense_p3 sense_p4 vss sky130_fd_pr__res_high_po w=0.35 l=23.6
+xsense_p5 sense_p4 sense_p5 vss sky130_fd_pr__res_high_po w=0.35 l=23.6
+xsense_p6 sense_p5 sense_p6 vss sky130_fd_pr__res_high_po w=0.35 l=23.6
+xsense_p7 sense_p6 sense_p7 vss sky130_fd_pr__res_high_po w=0.35 l=23.6
+xsense_p8 sense_p7 sense_p8 vss sky130_fd_pr__res_high_po w=0.35 l=23.6
+xsense_p9 sense_p8 sense_p9 vss sky130_fd_pr__res_high_po w=0.35 l=23.6
+xsense_p10 sense_p9 sense vss sky130_fd_pr__res_high_po w=0.35 l=23.6
+xsense_n1 outn sense_n1 vss sky130_fd_pr__res_high_po w=0.35 l=23.6
+xsense_n2 sense_n1 sense_n2 vss sky130_fd_pr__res_high_po w=0.35 l=23.6
+xsense_n3 sense_n2 sense_n3 vss sky130_fd_pr__res_high_po w=0.35 l=23.6
+xsense_n4 sense_n3 sense_n4 vss sky130_fd_pr__res_high_po w=0.35 l=23.6
+xsense_n5 sense_n4 sense_n5 vss sky130_fd_pr__res_high_po w=0.35 l=23.6
+xsense_n6 sense_n5 sense_n6 vss sky130_fd_pr__res_high_po w=0.35 l=23.6
+xsense_n7 sense_n6 sense_n7 vss sky130_fd_pr__res_high_po w=0.35 l=23.6
+xsense_n8 sense_n7 sense_n8 vss sky130_fd_pr__res_high_po w=0.35 l=23.6
+xsense_n9 sense_n8 sense_n9 vss sky130_fd_pr__res_high_po w=0.35 l=23.6
+xsense_n10 sense_n9 sense vss sky130_fd_pr__res_high_po w=0.35 l=23.6
 
 * tail current source, 2 uA
 * Two separate unit stacks keep the ratio to the W=2 reference, as in the

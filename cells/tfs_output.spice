@@ -109,16 +109,4 @@ xdecision_hold second request vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.
 * W=4 takes the 200 fF row through half supply 0.3 ns after its gate
 xrequest_drive req_n request vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wire loads
-* wire estimate, removed when drawn
-cw_tail tail vss 2f
-* wire estimate, removed when drawn
-cw_mirror mirror vss 2f
-* wire estimate, removed when drawn
-cw_first first vss 2f
-* wire estimate, removed when drawn
-cw_second second vss 3f
-* wire estimate, removed when drawn
-cw_spike_n spike_n vss 2f
-
 .ends

@@ -1,19 +1,6 @@
-expr {srand(303)}
-# tfs_cmfb: common-mode feedback, drawn from the kit's device generators.
-#
-# Floorplan (um, origin at the NMOS rail):
-#   left            the two 236 um sense resistors, interleaved as 2 x 10
-#                   straight 23.6 um bars in one p-tap ring, joined in series
-#                   by metal2 at the bar ends
-#   right, top      PMOS row in one n-well, vdd rail above:
-#                   inverter_p tail_1 cascode_1 error_ref | error_sense cascode_2 tail_2
-#   right, middle   routing channel: metal1 down/up from the devices, metal2 tracks
-#   right, lower    NMOS row, vss rail below: inverter_n clamp diode diode_dummy
-#   right, bottom   the two MIMs side by side (zero, sense), bottom plates on
-#                   the quiet side (sense and vss)
-# Transistors: one finger, gate along y, source/drain left and right on metal1,
-# each in its own guard ring (the generator's), tied to its rail on metal1.
+# tfs_cmfb layout
 
+expr {srand(303)}
 load tfs_cmfb
 
 proc rect {layer x1 y1 x2 y2} {
@@ -58,7 +45,9 @@ proc pin {name layer n x1 y1 x2 y2} {
     port make $n
 }
 
-# ---- rows and tracks -------------------------------------------------------
+# rows and tracks
+# The origin is at the NMOS rail. Every transistor has one finger with its
+# gate along y, in its own generator guard ring tied to its rail.
 set yn 0.0      ;# bottom of the NMOS p-wells
 set yp 6.6      ;# bottom of the PMOS n-wells
 set ytop 16.8   ;# top of the vdd rail
@@ -112,7 +101,7 @@ rect metal1 -3.38 -0.3 26.6 0.38
 vl 2.6 -0.3 1.1
 vl 12.3 -0.3 1.1
 
-# ---- channel ---------------------------------------------------------------
+# channel
 set gp [expr {$yp + 0.8}]   ;# inside the PMOS gate contacts
 # gates down from the PMOS row
 foreach {x y} [list 4.9 $L1 23.5 $L1 8.75 $L2 19.65 $L2 16.3 $L6] { vl $x $y $gp }
@@ -143,9 +132,9 @@ track $L5 {14.6 15.6 18.9}
 track $L6 {16.3}
 rect metal2 -2.78 [expr {$L6 - 0.15}] 16.3 [expr {$L6 + 0.15}]
 
-# ---- sense resistors -------------------------------------------------------
-# 20 bars of 23.6 um: even bars are sense_p (outp to sense), odd bars sense_n
-# (outn to sense); each runs bar to bar in series, 10 bars of 23.6 = 236 um.
+# sense resistors
+# Even bars are sense_p (outp to sense) and odd bars sense_n (outn to sense),
+# each ten bars in series.
 set xr -11.89; set yr 1.31; set lr 23.6
 place sense_pn sky130_fd_pr__res_high_po_0p35 $xr $yr \
     [list l $lr nx 20 guard 1 viagr 100]
@@ -171,7 +160,8 @@ foreach i {0 1} {
     rect metal1 [expr {[bar $i] - 0.125}] $yb [expr {[bar $i] + 0.125}] [expr {$bb - 0.3}]
 }
 
-# ---- compensation capacitors -----------------------------------------------
+# compensation capacitors
+# Bottom plates on the quiet side, sense and vss
 set yc -7.2
 place zero_capacitor sky130_fd_pr__cap_mim_m3_1 4.63 $yc {w 12 l 12}
 place sense_capacitor sky130_fd_pr__cap_mim_m3_1 19.69 $yc {w 12 l 12}
@@ -187,7 +177,7 @@ rect metal3 25.9 -1.1 26.6 0.4
 v1 26.25 0.04
 v2 26.25 0.04
 
-# ---- ports, in the schematic's order ---------------------------------------
+# ports, in the schematic's order
 pin vdd   metal1 1 0.0 16.3 1.0 16.8
 pin vss   metal1 2 -1.5 -0.3 -0.5 0.38
 pin outp  metal1 3 [expr {[bar 0] - 0.125}] $yb [expr {[bar 0] + 0.125}] [expr {$yb + 0.3}]
@@ -198,6 +188,7 @@ pin pbias metal2 7 5.5 [expr {$L1 - 0.15}] 6.5 [expr {$L1 + 0.15}]
 pin pcas  metal2 8 11.0 [expr {$L2 - 0.15}] 12.0 [expr {$L2 + 0.15}]
 pin en    metal1 9 0.9 2.0 1.2 2.6
 
+# check and write
 select top cell
 drc check
 drc catchup

@@ -41,3 +41,23 @@ The dark bench first stopped with a time step too small at 230 us at 85 C. The 1
 The spike bench first ran with a 10 ns maximum step. A run of the 100 nA and 300 nA channels at 0.2 ns moved their request by 1.6 and 4.6 ns, which is 0.16% and 1.4% of their spike times. The bright channels now run at 0.25 ns in a transient of their own.
 
 The first planted circuit fault tied the reset switch's n-well to the node. At fast_hot the 1 nA channel then never fired, so the spike bench's run failed instead of giving a figure over the limit, which is no catch. The planted fault is now the slip of DR1, a standard-threshold reset PMOS with its well on vdd, which gave an error of 11.1% at 100 nA at slow_cold in a run of the spike bench.
+
+## A bright pixel drove the node below vss
+
+With the photodiode on the node until the sequencer parked it after the acknowledge, a channel at 300 nA or 1 uA drove the node to -0.1 V, where the sense switch's n-well and the node's junctions conduct into the substrate, and ngspice stopped with a time step too small (the review of the first cut, channel bench with its sequencer at typical). The integrator now parks the photodiode itself as soon as spike is latched while reset is 0. In `signoff sim` runs of the channel bench at 1 uA during design, the node then stopped at 0.37 to 0.39 V and the photodiode at -0.08 V at typical, slow_cold and fast_hot, and every frame completed.
+
+## Park switch opened before the sense switch closed
+
+The first version of that commutation gate drove the park switch and the sense switch's PMOS half from the same NAND output, and the sense NMOS one inverter later. When sense rose, the park gates' channel charge had nowhere to go but pd, which fell to -0.17 V while its middle node fell to -0.59 V, and 7 of 30 mismatch runs of the match bench at fast_hot stopped with a time step too small at 0.2 us. The park switch is now driven one stage after the sense switch, so the photodiode reaches the node before its park path opens, and the same 30 runs completed.
+
+## Spike-time sigma at fast_hot
+
+The first cut's sigma over mean at 1 nA was 1.02% at fast_hot (30 samples). A mismatch run that also recorded the trip level and the ramp slope of each sample split it into 0.87% from the trip level (4.2 mV) and 0.65% from the slope, which is a spread in the node's charge. With an ideal buffer between the node and the preamplifier, the slope spread fell to 0.04%, so it came from the input pair's gate. Its n-well sat on the common source, below the node at the top of the ramp at fast_hot, where the gate went into accumulation and its threshold spread became a charge spread. A larger pair with the well on the common source made it worse (1.18% over the 26 of 30 samples that completed, with W=24 L=2.5 and an 8 uA tail). The well on the tail node removed the slope spread, but coupled the supply and gave a ripple shift of 1.13% at typical. The pair's well now sits on the reset line, at 0.9 V and never below the node, and the pair is W=20 L=2, which halves its threshold spread per device. The same 30-sample run then gave 0.665% at fast_hot, and the ripple shift fell to 0.040% at typical. The integration capacitor shrank from 7 x 7 um to 4.8 x 4.8 um to keep the node near 200 fF. The output stage's mirror and gain devices went from W=1 L=0.5 to W=2 L=1. A longer output-stage pair (L=1) added 0.5% of lag error at 300 nA (fast_hot) and gave no measurable gain in sigma, so it stayed at L=0.5.
+
+## Decision stage resting mid-rail after the spike
+
+Once the channel parks its photodiode, the node stops just past the threshold, where the output stage could rest at its decision point and its decision inverter draw tens of microamperes until the acknowledge. In the hold bench at typical the sense switch's turn-off moved the node 22 mV back above the threshold, which happened to put the stage back at a rail, but that depends on the corner. A device driven by the request now pulls the second stage's output to the decided rail. The cost is the stage's 1 uA load while a request waits (hold bench, typical: 1.01 uA).
+
+## Planted faults that were not caught
+
+A minimum-length low-threshold NMOS in the bias cell's enable inverter moved the power-down current at fast_hot from 2.72 to 2.84 nA against a 50 nA limit, and disabling both wake-up kicks of the bias lines gave wake-up times of 0.20 to 0.27 us against a 1 us limit (wakeup bench, three corners). Neither slip moves a row, so neither is a planted fault.
