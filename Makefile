@@ -35,12 +35,12 @@ $(BUILD)/layout/%.mag: layout/%.tcl
 	test -f $@ || (cat $(BUILD)/layout/$*.log; exit 1)
 
 # whole circuit at one corner
-channel: cosim
+channel: cosim layout
 	signoff sim $(CONFIG) channel --corner $(CORNER) > $(BUILD)/channel.log 2>&1; status=$$?; cat $(BUILD)/channel.log; exit $$status
 	@grep -oE 't_spike_us=[-0-9.e+]+' $(BUILD)/channel.log
 
 # one bench at one corner
-sim: cosim
+sim: cosim layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # one block bench at one corner (bias, integrator, preamp, output)

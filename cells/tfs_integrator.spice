@@ -57,9 +57,4 @@ Xsense_n vint sense_on pd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=
 Xpark_upper pd park_on park_middle vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpark_lower park_middle park_on vpark vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire estimate, removed when drawn
-cw_vint vint vss 5f
-* wire estimate, removed when drawn
-cw_pd pd vss 3f
-
 .ends tfs_integrator

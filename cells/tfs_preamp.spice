@@ -32,25 +32,25 @@ xcascode_6 common pcas tail vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.5
 * became a charge spread of 0.65% in the spike time. A well on the tail node
 * coupled the supply instead. Low threshold for headroom at 0.4 V input and
 * 1.62 V supply. W*L=40 gives about 1.5 mV of threshold sigma a device.
-xinput_n outp inn common vwell sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xinput_p outn inp common vwell sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Each side is two W=10 halves, drawn as a common centroid with a dummy at
+* each end, so that mismatch is drawn per half as laid out.
+xinput_n_a outp inn common vwell sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinput_n_b outp inn common vwell sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinput_p_a outn inp common vwell sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinput_p_b outn inp common vwell sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * load current sinks
 * L=4 keeps their gm near half the pair's, W*L=8 for matching, no larger
 * because their gates load vcmfb
-xload_p outp vcmfb vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_n outn vcmfb vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* two W=1 halves a side, drawn as a common centroid
+xload_p_a outp vcmfb vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_p_b outp vcmfb vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_n_a outn vcmfb vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_n_b outn vcmfb vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output clamps for power-down
 * minimum width keeps the load on the outputs small, L=0.5 for low leakage
 xclamp_p outp en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclamp_n outn en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire estimate, removed when drawn
-cw_common common vss 3f
-* wire estimate, removed when drawn
-cw_outp outp vss 3f
-* wire estimate, removed when drawn
-cw_outn outn vss 3f
 
 .ends tfs_preamp

@@ -2,48 +2,7 @@
 
 expr {srand(303)}
 load tfs_cmfb
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-# a via of size s centred on (x, y), with metal pads d larger on each side
-proc via {layer lo hi x y s d} {
-    set h [expr {$s / 2.0}]
-    set p [expr {$h + $d}]
-    rect $lo [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
-    rect $hi [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-proc v1 {x y} { via via1 metal1 metal2 $x $y 0.26 0.05 }
-proc v2 {x y} { via via2 metal2 metal3 $x $y 0.32 0.05 }
-proc v3 {x y} { via via3 metal3 metal4 $x $y 0.32 0.05 }
-# metal1 line 0.3 wide along y at x
-proc vl {x y1 y2} { rect metal1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2 }
-# metal2 track 0.3 wide along x at y, with a via1 at each listed x
-proc track {y xs} {
-    set xs [lsort -real $xs]
-    rect metal2 [expr {[lindex $xs 0] - 0.18}] [expr {$y - 0.15}] \
-        [expr {[lindex $xs end] + 0.18}] [expr {$y + 0.15}]
-    foreach x $xs { v1 $x $y }
-}
-# place a generator cell with its origin at (cx, cy)
-proc place {name dev cx cy params} {
-    box 0 0 0 0
-    magic::gencell sky130::$dev $name {*}$params
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set dx [expr {$cx - ($x1 + $x2) / 400.0}]
-    set dy [expr {$cy - ($y1 + $y2) / 400.0}]
-    if {$dx >= 0} { move e ${dx}um } else { move w [expr {-$dx}]um }
-    if {$dy >= 0} { move n ${dy}um } else { move s [expr {-$dy}]um }
-    select clear
-}
-proc pin {name layer n x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make $n
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # rows and tracks
 # The origin is at the NMOS rail. Every transistor has one finger with its

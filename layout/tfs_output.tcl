@@ -3,40 +3,9 @@
 expr {srand(404)}
 
 load tfs_output
+source [file join [file dirname [info script]] draw.tcl]
 
-# define paint helpers
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-proc via {layer lo hi x y s d} {
-    set h [expr {$s / 2.0}]
-    set p [expr {$h + $d}]
-    rect $lo [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
-    rect $hi [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-proc v1 {x y} { via via1 metal1 metal2 $x $y 0.26 0.05 }
-proc v2 {x y} { via via2 metal2 metal3 $x $y 0.32 0.05 }
-proc vl {x y1 y2} { rect metal1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2 }
 proc vl3 {x y1 y2} { rect metal3 [expr {$x - 0.21}] $y1 [expr {$x + 0.21}] $y2 }
-proc hl {y x1 x2} { rect metal1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}] }
-proc place {name dev cx cy params} {
-    box 0 0 0 0
-    magic::gencell sky130::$dev $name {*}$params
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set dx [expr {$cx - ($x1 + $x2) / 400.0}]
-    set dy [expr {$cy - ($y1 + $y2) / 400.0}]
-    if {$dx >= 0} { move e ${dx}um } else { move w [expr {-$dx}]um }
-    if {$dy >= 0} { move n ${dy}um } else { move s [expr {-$dy}]um }
-    select clear
-}
-proc pin {name layer n x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-    port make $n
-}
 
 # Every transistor is one finger in its own guard ring, gate contact towards
 # the routing channel, with its two source/drain strips led sideways at one
@@ -264,7 +233,7 @@ foreach {x y1 y2} [list -1.1 [expr {$yn_b + 0.04}] [expr {$yn_a + 0.04}] \
 }
 
 # run a metal2 track at y through every pin of net in the tier's channel
-proc track {tier net y {span {}}} {
+proc net_track {tier net y {span {}}} {
     set xs $span
     foreach {x n side start} $::pins($tier) {
         if {$n ne $net} continue
@@ -295,32 +264,32 @@ set cross_en_n 20.0
 set cross_second 21.0
 
 # wire the analog channel
-track a en_n [level a 1] $cross_en_n
-track a first [level a 2]
-track a mirror [level a 3]
-track a inp [level a 3] {14.55 15.15}
-track a inn [level a 3] {17.25 17.85}
-track a second [level a 3] $cross_second
-track a tail [level a 4]
-track a tail_cascode [level a 5]
-track a pbias [level a 6]
-track a pcas [level a 7]
+net_track a en_n [level a 1] $cross_en_n
+net_track a first [level a 2]
+net_track a mirror [level a 3]
+net_track a inp [level a 3] {14.55 15.15}
+net_track a inn [level a 3] {17.25 17.85}
+net_track a second [level a 3] $cross_second
+net_track a tail [level a 4]
+net_track a tail_cascode [level a 5]
+net_track a pbias [level a 6]
+net_track a pcas [level a 7]
 
 # wire the logic channel
-track b request [level b 1]
-track b en [level b 2]
-track b spike [level b 2]
-track b decision [level b 3]
-track b reset [level b 4]
-track b reset_n [level b 5]
-track b set_join [level b 5]
-track b spike_n [level b 6]
-track b enable_join [level b 7]
-track b hold_join [level b 8]
-track b en_n [level b 9] $cross_en_n
-track b clear_join [level b 9]
-track b second [level b 10] $cross_second
-track b sense [level b 10]
+net_track b request [level b 1]
+net_track b en [level b 2]
+net_track b spike [level b 2]
+net_track b decision [level b 3]
+net_track b reset [level b 4]
+net_track b reset_n [level b 5]
+net_track b set_join [level b 5]
+net_track b spike_n [level b 6]
+net_track b enable_join [level b 7]
+net_track b hold_join [level b 8]
+net_track b en_n [level b 9] $cross_en_n
+net_track b clear_join [level b 9]
+net_track b second [level b 10] $cross_second
+net_track b sense [level b 10]
 
 # drop en_n and second from tier to tier on metal3
 foreach {net x} [list en_n $cross_en_n second $cross_second] {

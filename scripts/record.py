@@ -8,11 +8,11 @@ from pathlib import Path
 RECORDS = {
     "crossings": {
         "title": "Crossing corners",
-        "text": "Each row is one block bench at one crossing corner, on the schematic netlists. The corners are defined in benches/crossings.toml.",
+        "text": "Each row is one block bench at one crossing corner, with the drawn blocks extracted. The corners are defined in benches/crossings.toml.",
         "config": "benches/crossings.toml",
         "benches": ["bias", "integrator", "preamp", "output"],
         "corners": ["slow_hot_low", "fast_hot_low", "fast_cold_high", "slow_passives_low", "fast_passives_high"],
-        "options": ["--schematic"],
+        "options": [],
     },
     "sigma": {
         "title": "Spike-time sigma, 200 samples",
