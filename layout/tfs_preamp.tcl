@@ -36,7 +36,7 @@ proc tap_ring {x1 y1 x2 y2} {
     }
 }
 
-# ---- floorplan -------------------------------------------------------------
+# floorplan
 # Upper left: the input pair and its dummies in the vwell n-well, one row
 # inside an n-tap ring. Upper right: the six tail stacks in the vdd n-well,
 # tail row under the vdd rail and cascode row below, with the enable inverter's
@@ -50,7 +50,7 @@ set y4 4.5      ;# vcmfb
 set y5 3.9      ;# en_b
 set y6 3.3      ;# en
 
-# ---- input pair ------------------------------------------------------------
+# input pair
 # Row order: dummy, p_a, n_a, n_b, p_b, dummy (A B B A), with the node-side
 # devices (inn) in the middle, where their gate track is shortest. Every
 # device has its source on the left. Gate contacts on top only, so the source
@@ -98,7 +98,7 @@ foreach x {4.355 7.355 10.355 13.355} { vl $x $y1 $yb }
 foreach x {9.645 12.645} { vl $x $y2 $yb }
 foreach x {6.645 15.645} { vl $x $y3 $yb }
 
-# ---- tail stacks -----------------------------------------------------------
+# tail stacks
 # Columns alternate in mirror image, so each gap between columns carries one
 # net: even gaps the common source (cascode drains), odd gaps the tail node.
 # Tail sources tie up to their rings' metal1, which sits on the vdd rail.
@@ -152,7 +152,7 @@ hl [expr {$yi_p + 0.18}] [expr {$xi + 0.28}] 50.9
 rect nwell 21.02 [expr {$yc - 1.92}] 50.48 [expr {$yi_p + 1.13}]
 rect metal1 21.31 [expr {$yt + 1.54}] 50.2 [expr {$yt + 2.04}]
 
-# ---- NMOS row --------------------------------------------------------------
+# NMOS row
 # Loads as A B B A: load_p_a, load_n_a, load_n_b, load_p_b. Sources tie down
 # to their rings' metal1 on the vss rail, drains go out to the gaps and up.
 set yn 1.5
@@ -198,7 +198,7 @@ vl 50.75 [expr {$ys - 0.3}] [expr {$yi_p + 0.33}]
 
 rect metal1 -2.8 0 51.0 0.5
 
-# ---- channel ---------------------------------------------------------------
+# channel
 track $y1 {4.355 7.355 10.355 13.355 20.75 29.75 38.75 47.75}
 track $y2 {-2.25 9.645 12.645 22.75}
 track $y3 {6.645 10.25 15.645 28.25}
@@ -208,7 +208,7 @@ track $y5 {24.25 26.75 50.75}
 track $y6 {49.25}
 rect metal2 49.25 [expr {$y6 - 0.15}] 51.0 [expr {$y6 + 0.15}]
 
-# ---- ports, in the schematic's order ---------------------------------------
+# ports, in the schematic's order
 pin vdd   metal1 1  21.5 [expr {$yt + 1.54}] 22.5 [expr {$yt + 2.04}]
 pin vss   metal1 2  -2.5 0 -1.5 0.5
 pin inp   metal2 3  -0.15 [expr {$ytop - 0.5}] 0.15 $ytop

@@ -96,6 +96,15 @@ def test_standby_latch_not_set_fails(sim):
 def test_channel_in_order(sim):
     run = clean(sim("channel_stimulus.sp", "channel"))
     assert close(run.figures["t_spike_us"], 10.05)
+    assert run.figures["frame_done"] == 1
+    assert close(run.figures["node_floor_v"], 0.38)
+    assert close(run.figures["pd_floor_v"], -0.08)
+
+
+def test_channel_floors_below_zero(sim):
+    run = clean(sim("channel_stimulus.sp", "channel", node_floor=-0.1, pd_floor=-0.3))
+    assert close(run.figures["node_floor_v"], -0.1)
+    assert close(run.figures["pd_floor_v"], -0.3)
 
 
 def test_channel_request_without_req(sim):
@@ -106,6 +115,7 @@ def test_channel_request_without_req(sim):
 def test_channel_early_power_down(sim):
     run = sim("channel_stimulus.sp", "channel", en_fall="12.5u")
     assert run.figures["t_spike_us"] == 0
+    assert run.figures["frame_done"] == 0
 
 
 def test_channel_not_idle(sim):
@@ -206,3 +216,27 @@ def test_cmfb_unstable_loop_reads_low(sim):
 def test_cmfb_no_crossover_fails(sim):
     run = sim("cmfb_stimulus.sp", "cmfb", gain=0.5)
     assert run.failed or run.errors
+
+
+# supply while a request waits
+
+def test_hold_extra_current(sim):
+    run = clean(sim("hold_stimulus.sp", "hold"))
+    assert close(run.figures["i_wait_extra_ua"], 1.0)
+    assert close(run.figures["node_past_mv"], -10.0)
+
+
+def test_hold_lower_current_is_negative(sim):
+    run = clean(sim("hold_stimulus.sp", "hold", integrating="15u", waiting="13u", node=0.395))
+    assert close(run.figures["i_wait_extra_ua"], -2.0)
+    assert close(run.figures["node_past_mv"], 5.0)
+
+
+def test_hold_early_request_voids_figure(sim):
+    run = sim("hold_stimulus.sp", "hold", request="3u")
+    assert "i_wait_extra_ua" not in run.figures or not math.isfinite(run.figures["i_wait_extra_ua"])
+
+
+def test_hold_missing_request_fails(sim):
+    run = sim("hold_stimulus.sp", "hold", request="20u")
+    assert "request" in run.failed
