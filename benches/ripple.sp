@@ -39,7 +39,7 @@ let offsets[7] = 12e-9
 * spike time without ripple
 alterparam ripple=0
 reset
-tran 2n 16u
+tran 2n 14u
 let half[0] = v(supply)[0]/2
 meas tran release when v(xpixel.reset)=half fall=1
 meas tran request when v(req_n)=half fall=1
@@ -55,7 +55,7 @@ while k < 8
   alterparam ripple=0.02
   alterparam phase=$&ph
   reset
-  tran 2n 16u
+  tran 2n 14u
   meas tran release when v(xpixel.reset)=half fall=1
   meas tran request when v(req_n)=half fall=1
   let shifts[k] = 100*(request - release - t_flat)/t_flat
@@ -83,7 +83,7 @@ while k < 8
   let phases[k+8] = ph
   alterparam phase=$&ph
   reset
-  tran 2n 16u
+  tran 2n 14u
   meas tran release when v(xpixel.reset)=half fall=1
   meas tran request when v(req_n)=half fall=1
   let shifts[k+8] = 100*(request - release - t_flat)/t_flat

@@ -91,7 +91,7 @@ echo i_leak_pa = $&i_leak_pa
 echo i_leak_04_pa = $&i_leak_04_pa
 echo i_leak_09_pa = $&i_leak_09_pa
 
-tran 10n 12u 0 10n
+tran 10n 8u 0 10n
 meas tran t_08 when v(ramp_vint)=0.8 fall=1
 meas tran t_05 when v(ramp_vint)=0.5 fall=1
 meas tran dark_before find v(dark_vint) at=0.95u

@@ -20,5 +20,5 @@ xpixel 0 fake_pixel node={node}
 
 vrequest req_n 0 pwl(0 1.8 {request} 1.8 {request+1n} 0)
 
-.tran 10n 16u
+.tran 10n 18u
 .end
