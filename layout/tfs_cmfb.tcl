@@ -92,31 +92,77 @@ track $L6 {16.3}
 rect metal2 -2.78 [expr {$L6 - 0.15}] 16.3 [expr {$L6 + 0.15}]
 
 # sense resistors
-# Even bars are sense_p (outp to sense) and odd bars sense_n (outn to sense),
-# each ten bars in series.
+# Even bars are sense_p (outp to sense, left to right) and odd bars sense_n
+# (outn to sense, right to left), each ten bars in series. Running the chains
+# in opposite directions puts a quiet node beside every busy one.
 set xr -11.89; set yr 1.31; set lr 23.6
+# The generator's metal1 over the full length of every head coupled the two
+# chains bar to bar, so the heads are left bare (vias 0) and each end gets
+# one mcon where its chain is linked.
 place sense_pn sky130_fd_pr__res_high_po_0p35 $xr $yr \
-    [list l $lr nx 20 guard 1 viagr 100]
+    [list l $lr nx 20 guard 1 viagr 100 vias 0]
 proc bar {i} { return [expr {$::xr - 7.885 + 0.83 * $i}] }
-set ta [expr {$yr + $lr / 2.0 + 0.21}]   ;# top ends, two tracks
-set tb [expr {$yr + $lr / 2.0 + 1.41}]
-set ba [expr {$yr - $lr / 2.0 - 0.21}]   ;# bottom ends, two tracks
-set bb [expr {$yr - $lr / 2.0 - 1.41}]
-foreach i {0 4 8 12 16} { track $ta [list [bar $i] [bar [expr {$i + 2}]]] }
-foreach i {1 5 9 13 17} { track $tb [list [bar $i] [bar [expr {$i + 2}]]] }
-foreach i {2 6 10 14}   { track $ba [list [bar $i] [bar [expr {$i + 2}]]] }
-foreach i {3 7 11 15}   { track $bb [list [bar $i] [bar [expr {$i + 2}]]] }
-# sense: bars 18 and 19 joined at the bottom, out on metal2 to the metal3 spine
-rect metal1 [expr {[bar 18] - 0.125}] [expr {$ba - 0.3}] [expr {[bar 19] + 0.125}] [expr {$ba}]
-v1 [bar 19] $bb
-rect metal2 [bar 19] [expr {$bb - 0.15}] -2.6 [expr {$bb + 0.15}]
-v2 -2.6 $bb
+proc contact {x y} { via mcon locali metal1 $x $y 0.17 0.06 }
+
+# link tracks
+# One chain is linked on metal2 near the bodies, the other on metal1 outside
+# the guard ring, and the two swap ends so that both see the same ring.
+set ta [expr {$yr + $lr / 2.0 + 0.21}]   ;# top, inner (sense_n)
+set tc [expr {$yr + $lr / 2.0 + 1.78}]   ;# top, outer contacts
+set tb [expr {$yr + $lr / 2.0 + 3.05}]   ;# top, outer track (sense_p)
+set ba [expr {$yr - $lr / 2.0 - 0.21}]   ;# bottom, inner (sense_p)
+set bc [expr {$yr - $lr / 2.0 - 1.78}]   ;# bottom, outer contacts
+set bb [expr {$yr - $lr / 2.0 - 3.05}]   ;# bottom, outer track (sense_n)
+set bs [expr {$yr - $lr / 2.0 - 3.95}]   ;# bottom, sense line
+
+# link sense_n at the top, inside
+foreach i {1 5 9 13 17} {
+    set ends [list [bar $i] [bar [expr {$i + 2}]]]
+    foreach x $ends { contact $x $ta }
+    track $ta $ends
+}
+
+# link sense_p at the top, outside
+foreach i {0 4 8 12 16} {
+    foreach x [list [bar $i] [bar [expr {$i + 2}]]] {
+        contact $x $tc
+        vl $x [expr {$tc - 0.145}] [expr {$tb + 0.15}]
+    }
+    hl $tb [expr {[bar $i] - 0.15}] [expr {[bar [expr {$i + 2}]] + 0.15}]
+}
+
+# link sense_p at the bottom, inside
+foreach i {2 6 10 14} {
+    set ends [list [bar $i] [bar [expr {$i + 2}]]]
+    foreach x $ends { contact $x $ba }
+    track $ba $ends
+}
+
+# link sense_n at the bottom, outside
+foreach i {3 7 11 15} {
+    foreach x [list [bar $i] [bar [expr {$i + 2}]]] {
+        contact $x $bc
+        vl $x [expr {$bb - 0.15}] [expr {$bc + 0.145}]
+    }
+    hl $bb [expr {[bar $i] - 0.15}] [expr {[bar [expr {$i + 2}]] + 0.15}]
+}
+
+# sense: bars 1 and 18 down to one metal2 line, out to the metal3 spine
+foreach i {1 18} {
+    contact [bar $i] $bc
+    vl [bar $i] [expr {$bs - 0.18}] [expr {$bc + 0.145}]
+    v1 [bar $i] $bs
+}
+rect metal2 [expr {[bar 1] - 0.18}] [expr {$bs - 0.15}] -2.6 [expr {$bs + 0.15}]
+v2 -2.6 $bs
 v2 -2.6 $L6
-rect metal3 -2.8 [expr {$bb - 0.25}] -2.2 [expr {$L6 + 0.25}]
-# outp and outn leave bars 0 and 1 downwards
+rect metal3 -2.8 [expr {$bs - 0.25}] -2.2 [expr {$L6 + 0.25}]
+
+# outp and outn leave bars 0 and 19 downwards
 set yb [expr {$yr - 14.71 - 0.6}]
-foreach i {0 1} {
-    rect metal1 [expr {[bar $i] - 0.125}] $yb [expr {[bar $i] + 0.125}] [expr {$bb - 0.3}]
+foreach i {0 19} {
+    contact [bar $i] $bc
+    rect metal1 [expr {[bar $i] - 0.125}] $yb [expr {[bar $i] + 0.125}] [expr {$bc + 0.145}]
 }
 
 # compensation capacitors
@@ -140,7 +186,7 @@ v2 26.25 0.04
 pin vdd   metal1 1 0.0 16.3 1.0 16.8
 pin vss   metal1 2 -1.5 -0.3 -0.5 0.38
 pin outp  metal1 3 [expr {[bar 0] - 0.125}] $yb [expr {[bar 0] + 0.125}] [expr {$yb + 0.3}]
-pin outn  metal1 4 [expr {[bar 1] - 0.125}] $yb [expr {[bar 1] + 0.125}] [expr {$yb + 0.3}]
+pin outn  metal1 4 [expr {[bar 19] - 0.125}] $yb [expr {[bar 19] + 0.125}] [expr {$yb + 0.3}]
 pin vref  metal1 5 11.95 5.8 12.25 6.2
 pin vcmfb metal2 6 10.5 [expr {$L5 - 0.15}] 11.5 [expr {$L5 + 0.15}]
 pin pbias metal2 7 5.5 [expr {$L1 - 0.15}] 6.5 [expr {$L1 + 0.15}]

@@ -35,26 +35,36 @@ proc tap_ring {x1 y1 x2 y2} {
             [expr {$x + $w + 0.03}] [expr {$y2 - $e + 0.06}]
     }
 }
+# output wiring, 0.2 wide: metal1 along y, metal2 along x
+proc vn {x y1 y2} { rect metal1 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2 }
+proc hn {y x1 x2} { rect metal2 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}] }
 
 # floorplan
 # Upper left: the input pair and its dummies in the vwell n-well, one row
 # inside an n-tap ring. Upper right: the six tail stacks in the vdd n-well,
 # tail row under the vdd rail and cascode row below, with the enable inverter's
-# PMOS at the end. Bottom: the NMOS row on the vss rail. Between them runs the
-# channel of metal2 tracks, metal1 going down from the upper rows and up from
-# the NMOS row. Both inputs leave at the top edge of the pair.
-set y1 6.3      ;# common
-set y2 5.7      ;# outp
-set y3 5.1      ;# outn
-set y4 4.5      ;# vcmfb
-set y5 3.9      ;# en_b
-set y6 3.3      ;# en
+# PMOS at the end. Bottom: the NMOS row on the vss rail, with vcmfb on metal1
+# across the load gates and clamp_n sitting on the loads. Between them runs the
+# channel: common along the pair's bottom ring, then outp, then outn, 2 um
+# apart. Both inputs leave at the top edge of the pair.
+# Most of the outputs' wiring capacitance is fringe to the substrate and
+# coupling to the nearest edges, so the output wires are short and 0.2 um
+# wide, and they cross other nets at right angles.
+set y_common_pair 7.5
+set y_common_tail 6.9
+set y_outp 5.6
+set y_outn 3.6
+set y_en_b 2.6
+set y_en 3.3
 
 # input pair
 # Row order: dummy, p_a, n_a, n_b, p_b, dummy (A B B A), with the node-side
-# devices (inn) in the middle, where their gate track is shortest. Every
-# device has its source on the left. Gate contacts on top only, so the source
-# and drain stripes run straight down across the ring to the channel.
+# devices (inn) in the middle, where their gate track is shortest. The devices
+# are symmetric, so the wiring picks source and drain: the two outp drains
+# face each other in the middle, each pair of common sources faces across a
+# device boundary, and the outn drains face the dummies. No output stripe
+# faces common or the other output across a boundary. Gate contacts on top
+# only, so the stripes run straight down across the ring.
 set yp 12.92
 set pair {
     dummy_left   2.5
@@ -92,11 +102,27 @@ foreach x {8.5 11.5} {
 }
 track $yi {8.5 11.5}
 
-# sources and drains down to the channel
-set yb [expr {$yp - 5.0}]
-foreach x {4.355 7.355 10.355 13.355} { vl $x $y1 $yb }
-foreach x {9.645 12.645} { vl $x $y2 $yb }
-foreach x {6.645 15.645} { vl $x $y3 $yb }
+# join the facing stripe ends at the bottom of the pair
+set yb [expr {$yp - 5.18}]
+foreach {x1 x2} {6.645 7.355  12.645 13.355} {
+    rect metal1 [expr {$x1 - 0.115}] [expr {$yb - 0.32}] [expr {$x2 + 0.115}] [expr {$yb + 0.18}]
+}
+rect metal1 9.53 [expr {$yb - 0.02}] 10.47 [expr {$yb + 0.18}]
+
+# common: along the bottom ring to the first common gap
+v1 7.0 $y_common_pair
+v1 13.0 $y_common_pair
+track $y_common_pair {7.0 13.0 20.75}
+
+# outp: down from the middle drains, under common
+vn 10.0 [expr {$y_outp - 0.18}] $yb
+v1 10.0 $y_outp
+
+# outn: down from the outer drains, across the outp track
+foreach x {4.355 15.645} {
+    vn $x [expr {$y_outn - 0.18}] [expr {$yb + 0.18}]
+    v1 $x $y_outn
+}
 
 # tail stacks
 # Columns alternate in mirror image, so each gap between columns carries one
@@ -136,10 +162,11 @@ for {set j 0} {$j < 6} {incr j} {
 set tail_gaps {25.25 34.25 43.25}
 set common_gaps {20.75 29.75 38.75 47.75}
 foreach x $tail_gaps { vl $x [expr {$yc - 0.45}] [expr {$yt - 0.15}] }
-foreach x $common_gaps { vl $x $y1 [expr {$yc - 0.15}] }
+foreach x $common_gaps { vl $x $y_common_tail [expr {$yc - 0.15}] }
 track [expr {$yt - 1.95}] $tail_gaps
 rect metal2 22.82 [expr {$yt - 1.29}] 46.3 [expr {$yt - 0.99}]
 rect metal2 22.82 [expr {$yc - 1.29}] 46.3 [expr {$yc - 0.99}]
+track $y_common_tail $common_gaps
 
 # enable inverter, PMOS half: source up to the rail, drain and gate down
 set xi 49.25
@@ -154,11 +181,13 @@ rect metal1 21.31 [expr {$yt + 1.54}] 50.2 [expr {$yt + 2.04}]
 
 # NMOS row
 # Loads as A B B A: load_p_a, load_n_a, load_n_b, load_p_b. Sources tie down
-# to their rings' metal1 on the vss rail, drains go out to the gaps and up.
+# to their rings' metal1 on the vss rail. Drains go out to the gaps, except
+# load_p_a's, which goes up through a via on its inner stripe, so the outp
+# track stops at x = 3.
 set yn 1.5
 set N {nf 1 guard 1 topc 1 botc 0 viagb 100}
 set loads {
-    load_p_a   1.0  -1   -2.25
+    load_p_a   1.0   1   {}
     load_n_a   7.0   1   10.25
     load_n_b  13.5  -1   10.25
     load_p_b  19.5   1   22.75
@@ -167,19 +196,20 @@ foreach {name x side gap} $loads {
     place $name sky130_fd_pr__nfet_01v8 $x $yn [concat w 1 l 4 $N]
     set sx [expr {$x - $side * 2.145}]
     rect metal1 [expr {$sx - 0.115}] [expr {$yn - 1.05}] [expr {$sx + 0.115}] [expr {$yn - 0.6}]
-    hl [expr {$yn - 0.3}] [expr {min($x + $side * 2.03, $gap - 0.15)}] \
-        [expr {max($x + $side * 2.03, $gap + 0.15)}]
-    vl $x [expr {$yn + 0.51}] $y4
+    if {$gap ne ""} {
+        hl [expr {$yn - 0.3}] [expr {min($x + $side * 2.03, $gap - 0.15)}] \
+            [expr {max($x + $side * 2.03, $gap + 0.15)}]
+    }
 }
-vl -2.25 [expr {$yn - 0.45}] $y2
-vl 10.25 [expr {$yn - 0.45}] $y3
-vl 22.75 [expr {$yn - 0.45}] $y2
 
-# clamps and the inverter's NMOS half: drain on the side named, source on the other
+# vcmfb: one metal1 line through the four gate strips
+set yv [expr {$yn + 0.62}]
+rect metal1 -0.98 [expr {$yv - 0.085}] 21.48 [expr {$yv + 0.085}]
+
+# clamp_p and the inverter's NMOS half: drain on the side named, source on the other
 set ys 1.2
 set small {
     clamp_p     24.25  -1  22.75
-    clamp_n     26.75   1  28.25
     inverter_n  49.25   1  50.75
 }
 foreach {name x side gap} $small {
@@ -189,36 +219,56 @@ foreach {name x side gap} $small {
     hl [expr {$ys - 0.15}] [expr {min($x + $side * 0.28, $gap - 0.15)}] \
         [expr {max($x + $side * 0.28, $gap + 0.15)}]
 }
-vl 24.25 [expr {$ys + 0.22}] $y5
-vl 26.75 [expr {$ys + 0.22}] $y5
-vl 28.25 [expr {$ys - 0.3}] $y3
+vl 24.25 [expr {$ys + 0.22}] $y_en_b
+
+# clamp_n
+# It sits on the loads just right of the outn stripe at x = 15.645, so outn
+# needs no track out to the clamp row. Its gate contact is at the bottom,
+# where en_b arrives, and its ring ties down to load_p_b's ring on local
+# interconnect.
+set xcn 17.0
+set ycn [expr {$yn + 1.395 + 1.105}]
+place clamp_n sky130_fd_pr__nfet_01v8 $xcn $ycn \
+    {w 0.42 l 0.5 nf 1 guard 1 topc 0 botc 1 viagb 0 viagt 100}
+rect metal1 [expr {$xcn + 0.28}] [expr {$ycn + 0.3}] [expr {$xcn + 0.51}] [expr {$ycn + 0.8}]
+hl [expr {$ycn + 0.15}] 15.545 [expr {$xcn - 0.28}]
+rect locali [expr {$xcn + 0.4}] [expr {$yn + 1.1}] [expr {$xcn + 0.6}] [expr {$ycn - 0.8}]
+vl $xcn $y_en_b [expr {$ycn - 0.25}]
+
 # en and en_b run straight between the two inverter halves
 vl $xi [expr {$ys + 0.22}] [expr {$yi_p - 0.24}]
 vl 50.75 [expr {$ys - 0.3}] [expr {$yi_p + 0.33}]
 
 rect metal1 -2.8 0 51.0 0.5
 
-# channel
-track $y1 {4.355 7.355 10.355 13.355 20.75 29.75 38.75 47.75}
-track $y2 {-2.25 9.645 12.645 22.75}
-track $y3 {6.645 10.25 15.645 28.25}
-track $y4 {1.0 7.0 13.5 19.5}
-rect metal2 -2.8 [expr {$y4 - 0.15}] 1.0 [expr {$y4 + 0.15}]
-track $y5 {24.25 26.75 50.75}
-track $y6 {49.25}
-rect metal2 49.25 [expr {$y6 - 0.15}] 51.0 [expr {$y6 + 0.15}]
+# outp: up from both p loads and clamp_p to its track
+v1 3.145 [expr {$yn - 0.1}]
+rect metal2 3.045 [expr {$yn - 0.1}] 3.245 $y_outp
+vn 22.75 [expr {$yn - 0.45}] [expr {$y_outp + 0.18}]
+v1 22.75 $y_outp
+hn $y_outp 2.965 22.93
+
+# outn: up from the n loads on metal2, over the vcmfb line
+v1 10.25 [expr {$yn - 0.3}]
+rect metal2 10.15 [expr {$yn - 0.3}] 10.35 $y_outn
+hn $y_outn 4.175 15.825
+
+# enable lines
+track $y_en_b {17.0 24.25 50.75}
+track $y_en {49.25}
+rect metal2 49.25 [expr {$y_en - 0.15}] 51.0 [expr {$y_en + 0.15}]
 
 # ports, in the schematic's order
 pin vdd   metal1 1  21.5 [expr {$yt + 1.54}] 22.5 [expr {$yt + 2.04}]
 pin vss   metal1 2  -2.5 0 -1.5 0.5
 pin inp   metal2 3  -0.15 [expr {$ytop - 0.5}] 0.15 $ytop
 pin inn   metal2 4  9.5 [expr {$yi - 0.15}] 10.5 [expr {$yi + 0.15}]
-pin outp  metal2 5  -2.0 [expr {$y2 - 0.15}] -1.0 [expr {$y2 + 0.15}]
-pin outn  metal2 6  27.0 [expr {$y3 - 0.15}] 28.0 [expr {$y3 + 0.15}]
-pin vcmfb metal2 7  -2.8 [expr {$y4 - 0.15}] -1.8 [expr {$y4 + 0.15}]
+pin outp  metal2 5  4.5 [expr {$y_outp - 0.1}] 5.5 [expr {$y_outp + 0.1}]
+pin outn  metal2 6  13.5 [expr {$y_outn - 0.1}] 14.5 [expr {$y_outn + 0.1}]
+pin vcmfb metal1 7  3.5 [expr {$yv - 0.085}] 4.5 [expr {$yv + 0.085}]
 pin pbias metal2 8  45.3 [expr {$yt - 1.29}] 46.3 [expr {$yt - 0.99}]
 pin pcas  metal2 9  45.3 [expr {$yc - 1.29}] 46.3 [expr {$yc - 0.99}]
-pin en    metal2 10 50.0 [expr {$y6 - 0.15}] 51.0 [expr {$y6 + 0.15}]
+pin en    metal2 10 50.0 [expr {$y_en - 0.15}] 51.0 [expr {$y_en + 0.15}]
 pin vwell metal1 11 0.67 [expr {$yp - 1.0}] 0.90 [expr {$yp + 1.0}]
 
 select top cell
