@@ -74,7 +74,7 @@ pending:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 check: cosim layout test
-	@mkdir -p $(BUILD)/check
+	@rm -rf $(BUILD)/check && mkdir -p $(BUILD)/check
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); cores=1; \
 	  if [ $$name = calmspike ]; then cores=4; fi; \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and again by a second reading of the plan. Each finding below has a concrete failing case. The fix is in the design, and the last column names the run whose figure shows it. Findings marked as serious name a run at the corner where they fail. Figures in the last column are from the signoff run of commit b0a24ef on the schematic, unless a block bench is named.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and again by a second reading of the plan. Each finding below has a concrete failing case. The fix is in the design, and the last column names the run whose figure shows it. Findings marked as serious name a run at the corner where they fail. Figures in the last column of DR1 to DR13 are from the signoff run of commit b0a24ef on the schematic, unless a block bench is named. DR14 to DR21 come from the review of the first cut and of the changed plan, and their figures are from the make check of commit 3d7b543, with the four drawn blocks extracted, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,43 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - The preamplifier and output-stage pairs are pfet_01v8_lvt, with W*L of 20 um2 each.
      - tfs_preamp block bench, slow_cold: gain 9.1. cmfb bench, slow_cold: 64.0 degrees
+   * - DR14
+     - A bright pixel keeps discharging the node after its spike until the sequencer parks the photodiode after the acknowledge. At 300 nA and 1 uA the node reaches -0.1 V, its junctions conduct into the substrate, and the whole-circuit run stops with a time step too small.
+     - serious
+     - The integrator parks the photodiode itself once spike is latched while reset is 0. The park switch is driven one stage after the sense switch, so the photodiode reaches the node before its park path opens.
+     - channel bench at 1 uA (rows bright_frame, bright_node_floor, bright_photodiode_floor), every corner: frame completed, node floor 0.328 V at fast_hot, photodiode floor -0.081 V at slow_cold. standby bench at fast_hot and 1.62 V (standby_low_supply): 2.48 nA
+   * - DR15
+     - The spike-time sigma at 1 nA reaches 1.02% at fast_hot in 100 samples of the first cut, so the row at every corner fails.
+     - serious
+     - The input pair's well moves from the common source to the reset line, which removes a gate-charge spread of 0.65%, and the pair grows to W=20 L=2. The output stage's mirror and gain devices grow to W=2 L=1.
+     - match bench, 30 samples: 0.50 to 0.54% on the extracted layouts. make sigma, 200 samples of the schematic: 0.600% at typical, 0.587% at slow_cold, 0.614% at fast_hot, against a design target of 0.6%
+   * - DR16
+     - scripts/unit.py rebuilt the corner headers from the kit's library file, a runner of the project's own.
+     - moderate
+     - The block benches run through signoff/blocks.toml with rows of the project's own at three corners, and the script is deleted.
+     - signoff run signoff/blocks.toml in make check
+   * - DR17
+     - The planted fault in cells/tfs_integrator.spice stops being simulated once the integrator's extracted layout replaces the schematic.
+     - serious
+     - The fault patches the schematic and the layout script alike (a standard-threshold reset PMOS), and make layout rebuilds the copy, so LVS still matches and only the figure moves. A second planted fault swaps the CMFB error pair's drains in its layout and is caught by LVS.
+     - faults check of calmspike.toml (error_100n, 7.17% at slow_cold under the fault) and of tfs_cmfb.toml (lvs)
+   * - DR18
+     - Five configurations one after the other, with the spike bench at 230 s and the ripple bench at 210 s a corner, come to about 35 minutes.
+     - serious
+     - The spike and dark benches run one channel, once for each current, and the configurations run side by side in make check with the cores split.
+     - doc/run_times.md, from the make check run of commit 3d7b543
+   * - DR19
+     - After the channel parks its photodiode, the node stops just past the threshold, where the decision inverter can rest mid-rail and draw tens of microamperes until the acknowledge.
+     - moderate
+     - A device driven by the request pulls the second stage's output to the decided rail while a request waits.
+     - hold bench (wait_current), every corner: 0.56 to 1.01 uA. channel bench at 1 uA (bright_node_floor)
+   * - DR20
+     - In the configuration of one drawn block the other drawn blocks run as schematics without their wire estimates, so its figures are slightly optimistic.
+     - moderate
+     - The figures that the README quotes come from calmspike.toml, where all four drawn blocks are extracted. The configurations of kind analog prove DRC, LVS and their block's row.
+     - signoff run of calmspike.toml and of each tfs_<block>.toml in make check
+   * - DR21
+     - The integrator's block bench counts the photodiode junction in the node capacitance, and the model adds the photodiode again through pd.
+     - moderate
+     - Not built yet. The model's node capacitance will be measured on the channel with the preamplifier biased and the photodiode excluded.
+     - listed in signoff/pending with the model

@@ -2,7 +2,9 @@
 
 calmspike is a time-to-first-spike readout channel for one photodiode, built as a hard macro on SKY130 at 1.8 V. The channel resets a 200 fF integration node to 0.9 V, lets the photocurrent discharge it, and pulls an open-drain request low when the node crosses a 0.4 V threshold. The spike time is t = C·ΔV/Iph with ΔV = 0.5 V, so 1 nA gives 100 us, 10 nA gives 10 us and 100 nA gives 1 us. A SystemVerilog sequencer, clocked at 10 MHz, wakes the channel, holds the reset for 16 clocks, raises the request on a spike and powers the channel down once the request is acknowledged.
 
-The comparator is a constant-lag differential design. The two res_high_po resistors that sense the preamplifier's output common mode are also its differential load, so the preamplifier has a gain of 8.7 and an output pole at 27.5 MHz (tfs_preamp block bench at typical). Its lag is a few nanoseconds and nearly independent of the ramp rate, and the fully differential path, referenced to the threshold line, rejects supply ripple.
+The comparator is a constant-lag differential design. The two res_high_po resistors that sense the preamplifier's output common mode are also its differential load, so the preamplifier has a gain of about 8.6 and a bandwidth of 18.0 MHz on the extracted layouts (16.4 to 20.6 MHz over the corners, preamp block bench in the make check of commit 3d7b543). Its lag is a few nanoseconds and nearly independent of the ramp rate, and the fully differential path, referenced to the threshold line, rejects supply ripple. The input pair sits in an n-well tied to the reset line, which is never below the node, so the pair's gate charge does not spread with its threshold.
+
+Once a spike is latched while reset is low, the channel parks its photodiode by itself, so a bright pixel cannot drive the node below vss before the sequencer answers, and the second stage is held at its decided rail while the request waits.
 
 ## Block diagram
 
@@ -27,11 +29,19 @@ The comparator is a constant-lag differential design. The two res_high_po resist
 | Block | File | Contents |
 |---|---|---|
 | tfs_bias | cells/tfs_bias.spice | Self-cascode NMOS input mirror, low-voltage cascoded PMOS bias lines, power-down clamps, wake-up kick |
-| tfs_integrator | cells/tfs_integrator.spice | MIM node capacitor, reset and sense transmission gates with low-threshold PMOS halves in their own wells, stacked park switch |
-| tfs_preamp | cells/tfs_preamp.spice | pfet_01v8_lvt pair in a well tied to its common source, cascoded 6 uA tail, NMOS loads driven by the CMFB |
-| tfs_cmfb | cells/tfs_cmfb.spice | res_high_po sense resistors, PMOS-input error amplifier with a diode output, MIM compensation |
-| tfs_output | cells/tfs_output.spice | PMOS-input differential-to-single-ended stage, common-source rail-to-rail stage, latch, open-drain request |
+| tfs_integrator | cells/tfs_integrator.spice | MIM node capacitor, reset and sense transmission gates with low-threshold PMOS halves in their own wells, stacked park switch, commutation gate that parks the photodiode on a latched spike |
+| tfs_preamp | cells/tfs_preamp.spice | pfet_01v8_lvt pair drawn as a common centroid in a well on the reset line, cascoded 6 uA tail, NMOS loads driven by the CMFB |
+| tfs_cmfb | cells/tfs_cmfb.spice | res_high_po sense resistors as interleaved bars, PMOS-input error amplifier with a diode output, MIM compensation |
+| tfs_output | cells/tfs_output.spice | PMOS-input differential-to-single-ended stage, common-source rail-to-rail stage with a decision hold, latch, open-drain request |
 | tfs_channel | cells/tfs_channel.spice | Top level that only wires the five blocks |
+
+The integrator, preamplifier, CMFB and output stage are drawn in Magic by one script each in layout/, from the kit's device generators, and every figure below runs on their extracted netlists. The bias cell stays a schematic with its estimated wire loads.
+
+| tfs_integrator | tfs_preamp |
+|---|---|
+| ![tfs_integrator](doc/layout/tfs_integrator.png) | ![tfs_preamp](doc/layout/tfs_preamp.png) |
+| tfs_cmfb | tfs_output |
+| ![tfs_cmfb](doc/layout/tfs_cmfb.png) | ![tfs_output](doc/layout/tfs_output.png) |
 | tfs_sequencer | logic/tfs_sequencer.sv | Wake-up sequencer, with logic/tfs_sequencer_cosim.v as its d_cosim wrapper |
 
 ## Ports of tfs_channel
@@ -47,52 +57,70 @@ The comparator is a constant-lag differential design. The two res_high_po resist
 | en | input | 1 powers the bias, preamplifier, CMFB and output stage |
 | reset | input | 1 holds the node at vreset, makes spike transparent and releases req_n |
 | sense | input | 1 puts the photodiode on the node, 0 parks it |
-| spike | output | decision, transparent while reset is 1, else latched from the first crossing while sense is 1 |
+| spike | output | decision, transparent while reset is 1, else latched from the first crossing while sense is 1, which also parks the photodiode |
 | req_n | output | open-drain request, low while spike is 1, en is 1 and reset is 0 |
 
 ## Results
 
-Every figure below is from one `signoff run signoff/calmspike.toml` of commit b0a24ef on 2026-12-20, on the schematic netlists with estimated wire loads, since no block is drawn yet. Worst is over the typical, slow_cold (ss, 1.62 V, -20 C, passives high) and fast_hot (ff, 1.98 V, 85 C, passives low) corners. The verdict of that run was SIGNOFF OPEN, with the rows still to be built listed in signoff/pending.
+The figures below are from one `make check` of commit 3d7b543 on 2026-12-20, which ran every configuration in signoff/. The four drawn blocks ran from their extracted layouts and the bias cell from its schematic with estimated wire loads (signoff labels such a row "on the schematic" because one block is a schematic). Worst is over the typical, slow_cold (ss, 1.62 V, -20 C, passives high) and fast_hot (ff, 1.98 V, 85 C, passives low) corners. The verdict for signoff/calmspike.toml was SIGNOFF OPEN, with the rows still to be built listed in signoff/pending, and every other configuration gave SIGNOFF PASS.
 
-| Row | Limit | Worst | Where | Range over corners |
-|---|---|---|---|---|
-| Whole circuit with the sequencer at 10 nA, spike time | 9 to 11 us at typical | 9.84 us | typical | |
-| The same over process, supply and temperature | 7.5 to 12.5 us | 8.47 us | fast_hot | 8.47 to 10.73 us |
-| Spike-time error at 100 nA against 1 nA | at most 5% | 2.03% | fast_hot | 1.50 to 2.03% |
-| Spike-time error at 300 nA (stretch) | at most 5% | 3.98% | fast_hot | 3.01 to 3.98% |
-| Spike-time error at 100 pA, 85 C (stretch) | at most 10% | 2.96% | fast_hot | 2.70 to 2.96% |
-| Spike-time shift under 20 mVpp 5 MHz ripple, worst phase | at most 1% | 0.079% | slow_cold | 0.051 to 0.079% |
-| CMFB phase margin, balanced and fully steered | at least 50 deg | 64.0 deg | slow_cold | 64.0 to 72.2 deg |
-| Enable to valid output at 20 mV overdrive | at most 1 us | 0.121 us | slow_cold | 0.106 to 0.121 us |
-| Power-down current | at most 50 nA | 2.72 nA | fast_hot | |
-| Active power, reference included | at most 36 uW | 27.3 uW | typical | |
-| Spike-time sigma over mean at 1 nA, 30 mismatch samples | at most 1% | 0.78% | typical | |
-| Input-referred noise, from .noise, 1 kHz to 1 GHz (stretch) | reported | 280 uV rms | typical | 230 to 351 uV rms |
-| No request after parking (project row) | 0 | 0 | every corner | |
+| Row | Limit | Worst | Where | Range over corners | View |
+|---|---|---|---|---|---|
+| Whole circuit with the sequencer at 10 nA, spike time | 9 to 11 us at typical | 10.25 us | typical | | extracted |
+| The same over process, supply and temperature | 7.5 to 12.5 us | 10.91 us | slow_cold | 9.54 to 10.91 us | extracted |
+| Spike-time error at 100 nA against 1 nA | at most 5% | 2.97% | fast_hot | 2.28 to 2.97% | extracted |
+| Spike-time error at 300 nA (stretch) | at most 5% | 6.15%, missed | fast_hot | 5.03 to 6.15% | extracted |
+| Spike-time error at 100 pA, 85 C (stretch) | at most 10% | 2.96% | fast_hot | 2.72 to 2.96% | extracted |
+| Spike-time shift under 20 mVpp 5 MHz ripple, worst phase | at most 1% | 0.105% | fast_hot | 0.052 to 0.105% | extracted |
+| CMFB phase margin, balanced and fully steered | at least 50 deg | 58.3 deg | slow_cold | 58.3 to 66.7 deg | extracted |
+| The same on the schematic (`signoff sim ... --schematic`, commit 3d7b543) | at least 50 deg | 62.1 deg | slow_cold | 62.1 to 70.0 deg | schematic |
+| Enable to valid output at 20 mV overdrive | at most 1 us | 0.178 us | fast_hot | 0.166 to 0.178 us | extracted |
+| Power-down current at fast_hot | at most 50 nA | 2.83 nA | fast_hot | | extracted |
+| Active power, reference included | at most 36 uW | 27.3 uW | typical | | extracted |
+| Spike-time sigma over mean at 1 nA, 30 mismatch samples | at most 1% | 0.537% | fast_hot | 0.503 to 0.537% | extracted |
+| The same, 200 samples (`make sigma`, doc/sigma.md) | at most 1%, target 0.6% | 0.614% | fast_hot | 0.587 to 0.614% | schematic |
+| Input-referred noise, from .noise, 1 kHz to 1 GHz (stretch) | reported | 266 uV rms | typical | 224 to 336 uV rms | extracted |
+| Drawn area: integrator, preamplifier, CMFB, output stage (stretch) | reported | 399, 1050, 1491, 1433 um2 | | | layout |
 
-The Verilog-A model, the sequencer's own benches, its OpenROAD flow and the layouts are not built yet, so their rows are listed in signoff/pending.
+The project's own rows in the same run:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| No request after parking | 0 | 0 | every corner |
+| Whole circuit completes its frame at 1 uA | 1 | 1 | every corner |
+| Node after the spike at 1 uA, lowest level | at least 0.2 V | 0.328 V | fast_hot |
+| Photodiode after the spike at 1 uA, lowest level | at least -0.25 V | -0.081 V | slow_cold |
+| Power-down current at fast_hot and 1.62 V | at most 50 nA | 2.48 nA | fast_hot |
+| Extra supply current while a request waits | at most 2 uA | 1.01 uA | typical |
+
+Each drawn block also has a configuration of its own, signoff/tfs_<block>.toml, that holds it alone with the rest of the channel as schematics. In the same run each passed DRC (KLayout's deck and Magic's full rules) and LVS, with its row at 2.23% (error at 100 nA, integrator), 0.061% (ripple shift, preamplifier), 61.8 deg (phase margin, CMFB) and 0.156 us (wake-up, output stage), each the worst of the three corners. The block benches of signoff/blocks.toml (gain, bandwidth, offset, supply rejection, switch resistance, node leakage, bias settling, output-stage lag and power-down currents) met their rows at every corner, and doc/crossings.md holds the same benches at five crossing corners.
+
+The spike-time error at 300 nA is a stretch row, which gates nothing. It was 3.98% on the first cut's schematic and grew with the larger input pair and with the layout's wiring on the preamplifier's outputs. doc/failures.md has the three attempts, and the row is listed in signoff/pending with its best figure. The Verilog-A model, the sequencer's own benches and its OpenROAD flow are not built yet, so their rows are listed there too.
 
 ## Using it
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Verilator, GNU make, Python 3 with pytest, and `signoff`, the sign-off command that judges the project. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every failure is on the list in signoff/pending.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Verilator, Magic, Netgen, KLayout, GNU make, Python 3 with pytest, and `signoff`, the sign-off command that judges the project. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every failure is on the list in signoff/pending.
 
-Two commands do the work on a fresh machine:
+These commands do the work on a fresh machine:
 
 ```
+make layout      # draws the four blocks into build/layout
 make channel     # builds the sequencer for d_cosim and runs the whole circuit at typical, printing t_spike_us
-make check       # what CI runs: the measurement tests, then signoff run on signoff/calmspike.toml, then the pending list
+make check       # what CI runs: the measurement tests, then every configuration in signoff/ side by side, then the pending list
 ```
 
-While you design, run one bench at one corner with `make sim BENCH=spike CORNER=slow_cold`, or one block bench with `make unit BLOCK=tfs_preamp CORNER=fast_hot`. The CMFB has no block bench of its own, because the cmfb bench already holds the bias, preamplifier, CMFB and output stage alone. `.ci/run` installs the tools that the project can install and calls `make check`.
+While you design, run one bench at one corner with `make sim BENCH=spike CORNER=slow_cold`, or one block bench with `make unit BLOCK=preamp CORNER=fast_hot` (bias, integrator, preamp or output). `signoff extract signoff/tfs_preamp.toml tfs_preamp` writes one block's extracted netlist in seconds. Three records run outside CI and are committed: `make sigma` (200 mismatch samples at each corner), `make crossings` (block benches at the crossing corners) and `make times` (run times of the last `make check`). `.ci/run` installs the tools that the project can install and calls `make check`.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block, with the reason for each size beside the device |
+| layout/ | one Magic script per drawn block, and the drawing procedures that they share |
 | logic/ | the sequencer and its d_cosim wrapper |
-| benches/ | one ngspice deck per figure of the specification, and benches/fixtures.spice with the photodiode, references, logic drivers and request row |
-| benches/unit/ | block benches, run by scripts/unit.py |
-| signoff/ | the configuration, the locked limits and the pending list |
+| benches/ | one ngspice deck per figure of the specification, benches/fixtures.spice with the photodiode, references, logic drivers and request row, and the crossing corners |
+| benches/unit/ | block benches, run through signoff/blocks.toml |
+| signoff/ | the configurations, the locked limits and the pending list |
+| scripts/ | the layout plot, the records outside CI and the run-time table |
 | tests/ | tests of the benches' measurements on stimuli with known answers, and planted faults |
-| doc/ | design review table and design failures |
+| doc/ | design review, design failures, verification notes, the records and the layout plots |

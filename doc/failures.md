@@ -58,6 +58,37 @@ The first cut's sigma over mean at 1 nA was 1.02% at fast_hot (30 samples). A mi
 
 Once the channel parks its photodiode, the node stops just past the threshold, where the output stage could rest at its decision point and its decision inverter draw tens of microamperes until the acknowledge. In the hold bench at typical the sense switch's turn-off moved the node 22 mV back above the threshold, which happened to put the stage back at a rail, but that depends on the corner. A device driven by the request now pulls the second stage's output to the decided rail. The cost is the stage's 1 uA load while a request waits (hold bench, typical: 1.01 uA).
 
+## Layout parasitics halved the preamplifier's bandwidth
+
+With the four blocks first drawn, the preamplifier block bench gave 14.4 MHz at typical and 13.2 MHz at slow_cold on the extracted layouts, against 28.2 MHz on the schematic, and the spike-time error at 300 nA rose to 6.7% at fast_hot (make check of commit 14e8f4d). Two layouts shared the cause. In the CMFB, the links of the two interleaved resistor chains ran side by side at both ends of the bars and coupled the chains by 12.3 fF in all, and with only the CMFB extracted the preamplifier's bandwidth at slow_cold fell from 25.2 to 17.7 MHz. In the preamplifier, the common-source track ran beside the outp track for 25 um and the pair's drain stripes faced common-source stripes, which left 11 to 12 fF of wiring on each output. The resistor bar ends are now bare but for one contact where a chain is linked, one chain's links run 3 um out past the guard ring, and the chains run in opposite directions, so that the coupling is 6.6 fF. In the preamplifier, the outp drains face each other, the output tracks lie 2 um from their neighbours and end at their last device, which leaves 6.7 fF on outp and 8.0 fF on outn. The extracted bandwidth is then 18.0 MHz at typical and 16.4 MHz at slow_cold. The rest is mostly the resistor heads and the pair's own drain stripes.
+
+## Spike-time error at 300 nA above its stretch limit
+
+The stretch row at 300 nA (at most 5%) was met on the first cut's schematic at 3.98% (fast_hot). Three attempts are recorded here, each at fast_hot, the worst corner.
+
+| Attempt | Run | Error at 300 nA |
+|---|---|---|
+| Larger input pair, output-stage pair at L=1 | `signoff sim` of the spike bench during design, schematic | 5.26% |
+| Output-stage pair back at L=0.5 | the same, schematic | 4.73% |
+| The four blocks drawn | make check of commit 14e8f4d, extracted | 6.73% |
+| Output wiring of the preamplifier and coupling of the CMFB's chains cut | make check of commit 3d7b543, extracted | 6.15% |
+
+The error at 300 nA is mostly the comparator's lag on a ramp of 1.5 mV/ns, and the lag follows the preamplifier's output pole, which the layout moved from 25 to 16 MHz at slow_cold. What is left on the outputs is the resistor heads of the CMFB and the pair's own drain stripes. Redrawing the pair's dummies and spacing the resistor bars wider would each gain about 1 MHz in trial extractions during design, and more preamplifier current would gain more, with 8.7 uW left below the active-power limit. The row gates nothing and stays listed in signoff/pending with its best figure.
+
+## Drawn sense resistors read 3.7% high
+
+Each 236 um sense resistor is drawn as ten bars of 23.6 um, and the nine extra contact pairs add 8.6 kOhm to it. Shortening the bars to keep the resistance failed LVS, which compares the summed length. The schematic now holds each resistor as ten bars in series, as drawn, so the schematic and the layout give the same preamplifier gain.
+
+## Split preamplifier loads carry less current
+
+The preamplifier's loads are drawn as two W=1 L=4 halves a side for their common centroid. At the same gate voltage two W=1 devices carry about 15% less than one W=2 device, so the CMFB raises vcmfb, and the output common mode sat at 0.417 V rather than 0.40 V in a run of the preamplifier block bench at typical during design. This is left as it is. The output stage takes its inputs at that level, and the wake-up and spike-time rows hold at every corner with it.
+
+## Bench failures in this round
+
+The integrator block bench kept its 10 nA ramp running to 12 us, where the node neared vss and ngspice stopped with a time step too small at fast_hot (signoff run of signoff/blocks.toml). Every figure of that bench is measured before 6 us, so the transient now ends at 8 us.
+
+The hold bench voided its figure when the request came after 10 us, and with the extracted node at typical it came at 10.06 us. The window for the request is now 4 to 12 us.
+
 ## Planted faults that were not caught
 
 A minimum-length low-threshold NMOS in the bias cell's enable inverter moved the power-down current at fast_hot from 2.72 to 2.84 nA against a 50 nA limit, and disabling both wake-up kicks of the bias lines gave wake-up times of 0.20 to 0.27 us against a 1 us limit (wakeup bench, three corners). Neither slip moves a row, so neither is a planted fault.
