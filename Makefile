@@ -53,7 +53,7 @@ crossings:
 	python3 scripts/record.py crossings 4
 
 sigma:
-	python3 scripts/record.py sigma 4
+	python3 scripts/record.py sigma 8
 
 times:
 	python3 scripts/run_times.py
