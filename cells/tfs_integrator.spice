@@ -10,6 +10,7 @@ Xreset_inverter_n reset_b reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=
 * A spike latched while reset is low parks the photodiode at once, so a bright
 * pixel cannot drive the node below vss before the sequencer answers.
 * hold_n = not(spike and reset_b)
+* L=0.5 logic sized as the reset inverter, for low leakage in power-down
 Xhold_spike_p hold_n spike vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xhold_reset_p hold_n reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xhold_spike_n hold_n spike hold_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -23,16 +24,16 @@ Xsense_gate_n2 sense_stack hold_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 a
 * sense and park drivers
 * The park switch is driven one stage after the sense switch, so the
 * photodiode reaches the node before its park path opens. Opened first, the
-* park gates' channel charge drove pd to -0.2 V at fast_hot.
+* park gates' channel charge drove pd to -0.17 V at fast_hot.
 Xsense_inverter_p sense_on sense_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xsense_inverter_n sense_on sense_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpark_inverter_p park_on sense_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xpark_inverter_n park_on sense_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * integration capacitor
-* 4.8 x 4.8 um gives 49 fF, what is left of 200 fF after the preamplifier
-* input (about 85 fF with its 40 um2 pair), the photodiode (40) and about 25 of
-* switches and wiring
+* 4.8 x 4.8 um gives 49 fF. The 40 um2 input pair added about 53 fF to the
+* node over the first cut's 20 um2 pair, and this size brings the spike time
+* at 10 nA back near 10 us at typical.
 Xnode_capacitor vint vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 
 * reset switch

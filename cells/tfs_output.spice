@@ -103,6 +103,7 @@ xrequest_clear_reset request reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 
 * Once the request is up, second is pulled to the rail that reads as a
 * decision, so the decision inverter cannot rest mid-rail on a node that
 * the commutation froze just past the threshold.
+* Minimum width sinks the 1 uA load with second 6 mV above vss (hold bench).
 xdecision_hold second request vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * open-drain request
