@@ -6,7 +6,7 @@ BUILD := build
 COSIM := $(BUILD)/cosim/tfs_sequencer_cosim.so
 LOGIC := logic/tfs_sequencer_cosim.v logic/tfs_sequencer.sv
 
-.PHONY: all cosim layout channel sim unit crossings sigma times test signoff pending check clean
+.PHONY: all cosim layout channel sim unit logic flow model-spread model-sweep model-fpn plots crossings sigma times test signoff pending check clean
 
 all: cosim
 
@@ -46,6 +46,29 @@ sim: cosim layout
 # one block bench at one corner (bias, integrator, preamp, output)
 unit:
 	signoff sim signoff/blocks.toml $(BLOCK) --corner $(CORNER)
+
+# sequencer bench and reset test
+logic:
+	python3 scripts/logic_bench.py $(BUILD)/logic
+
+# sequencer through the stock OpenROAD flow
+flow:
+	python3 scripts/flow_bench.py $(BUILD)/flow
+
+# model records outside CI: the mismatch spread of its parameters, the
+# current sweep against transistor points, and the thousand-pixel run
+model-spread: layout
+	signoff sim benches/model_spread.toml preamp node --corner typical --out $(BUILD)/spread/typical -j 2
+
+model-sweep: layout
+	python3 scripts/model_sweep.py currents typical slow_cold fast_hot
+
+model-fpn: layout
+	python3 scripts/model_sweep.py fpn
+
+# datasheet plots from bench runs and the model records
+plots: layout
+	python3 scripts/plots.py
 
 # records outside CI: block benches at the crossing corners, the 200-sample
 # mismatch run, and the bench times of the last make check

@@ -100,6 +100,11 @@ echo "unity_balance_mhz = $&unity_balance_mhz"
 echo "unity_steered_mhz = $&unity_steered_mhz"
 echo "dc_gain_balance_db = $&dc_gain_balance_db"
 echo "dc_gain_steered_db = $&dc_gain_steered_db"
+
+* write the loop gain for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata cmfb_loop.txt loop_balance_db loop_balance_phase loop_steered_db loop_steered_phase
 .endc
 
 .end

@@ -16,6 +16,9 @@ vsense sense_in 0 pulse(0 {vdd} 0.2u 1n 1n 1 2)
 xpixel en_in reset_in sense_in spike req_n vdd supply logic 0 bench_pixel iph=1n
 
 .tran 20n 130u
+* The default 1 pS junction shunts would add about 5 pA to the node.
+.options gmin=1e-15
+
 .save v(xpixel.reset) v(req_n)
 
 .meas tran release when v(xpixel.reset)={vdd/2} fall=1

@@ -102,6 +102,14 @@ while k < 16
   let k = k + 1
 end
 print shift_pct
+
+* write shift against phase for the datasheet
+setplot new
+let phase_time = const.phases
+let shift_percent = const.shifts
+set wr_singlescale
+set wr_vecnames
+wrdata ripple_shift.txt shift_percent
 .endc
 
 .end

@@ -23,7 +23,7 @@ bwrong_above wrong_above 0 v='v(xabove.en) > vdd/2 ? v(spike_above) : vdd'
 bwrong_below wrong_below 0 v='v(xbelow.en) > vdd/2 ? vdd - v(spike_below) : vdd'
 
 .tran 2n 3u
-.save v(xabove.en) v(wrong_above) v(wrong_below)
+.save v(xabove.en) v(wrong_above) v(wrong_below) v(spike_above) v(spike_below)
 
 .meas tran enable when v(xabove.en)={vdd/2} rise=1
 .meas tran settled_above when v(wrong_above)={0.1*vdd} fall=last
@@ -33,5 +33,16 @@ bwrong_below wrong_below 0 v='v(xbelow.en) > vdd/2 ? vdd - v(spike_below) : vdd'
 
 * A channel that ends away from its rail reads as 1 ms.
 .meas tran t_valid_us param='(max(settled_above,settled_below)-enable)*1e6+1e3*((end_above>0.1*vdd)+(end_below>0.1*vdd))'
+
+* write the waveforms for the datasheet
+* Batch mode runs a deck's .control block before its own analysis, so the block
+* runs the transient itself and quits to avoid a second run.
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup_waves.txt v(xabove.en) v(spike_above) v(spike_below)
+quit
+.endc
 
 .end

@@ -109,9 +109,9 @@ module tfs_sequencer #(
     end else begin
       state <= state_next;
       count <= count_next;
-      en    <= state_next inside {WAKE, INTEGRATE, STOPPING, REQUEST};
-      reset <= state_next inside {IDLE, WAKE, OFF};
-      sense <= state_next inside {WAKE, INTEGRATE, REQUEST};
+      en    <= state_next == WAKE || state_next == INTEGRATE || state_next == STOPPING || state_next == REQUEST;
+      reset <= state_next == IDLE || state_next == WAKE || state_next == OFF;
+      sense <= state_next == WAKE || state_next == INTEGRATE || state_next == REQUEST;
       req   <= state_next == REQUEST;
       busy  <= state_next != IDLE;
     end

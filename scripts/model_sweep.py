@@ -1,0 +1,232 @@
+#!/usr/bin/env python3
+# calmspike model sweeps, recorded outside CI
+#
+#   model_sweep.py currents CORNER...   spike time and error from 10 pA to 1 uA
+#   model_sweep.py fpn                  a thousand-pixel fixed-pattern run at 1 nA
+#   model_sweep.py report               doc/model.md from the two CSV files
+
+import csv
+import math
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+import model_bench
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "model_sweep"
+SWEEP_CSV = ROOT / "doc" / "model_sweep.csv"
+FPN_CSV = ROOT / "doc" / "model_fpn.csv"
+REPORT = ROOT / "doc" / "model.md"
+SIGMA_CSV = ROOT / "doc" / "sigma_samples.csv"
+SPREAD = ROOT / "build" / "spread" / "typical"
+
+MODEL_CURRENTS = [10e-12, 20e-12, 50e-12, 100e-12, 200e-12, 500e-12, 1e-9, 2e-9, 5e-9,
+                  10e-9, 20e-9, 50e-9, 100e-9, 200e-9, 300e-9, 500e-9, 1e-6]
+TRANSISTOR_CURRENTS = [100e-12, 1e-9, 10e-9, 100e-9, 300e-9]
+REFERENCE = 1e-9
+PIXELS = 1000
+BATCH = 50
+SEED = 1
+WORKERS = 3
+
+
+def commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return done.stdout.strip() + (" with local changes" if dirty else "")
+
+
+def characterise(corner):
+    """Run the model bench through signoff at one corner and return its run folder."""
+    out = BUILD / corner
+    print(f"characterising the blocks at {corner}", flush=True)
+    done = subprocess.run(["signoff", "sim", "signoff/calmspike.toml", "model", "--corner", corner,
+                           "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+    folder = out / "spec" / "model" / corner
+    if done.returncode or not (folder / "channel_model.spice").exists():
+        sys.exit(f"model bench failed at {corner}:\n{done.stdout}{done.stderr}")
+    print(done.stdout.strip().splitlines()[0], flush=True)
+    return folder
+
+
+def spike_deck(folder, current, model):
+    """The spike deck at one current, on the model or on the transistors."""
+    text = (ROOT / model_bench.SPIKE_DECK).read_text()
+    text, count = re.subn(r"(?m)^\.param iph=\S+$", f".param iph={current:.6g}", text)
+    if count != 1:
+        sys.exit("the spike deck has no .param iph line")
+    channel = folder / ("channel_model.spice" if model else "channel_wiring.spice")
+    netlist = None if model else folder / "cells.spice"
+    return model_bench.rewrite_deck(text, folder / "header.spice", netlist, channel, folder / "fixtures.spice")
+
+
+def spike_point(folder, current, model):
+    kind = "model" if model else "transistors"
+    run = folder / "sweep" / f"{kind}_{current:.0e}"
+    print(f"running the {kind} at {current:.3g} A", flush=True)
+    osdi = folder / "tfs_channel.osdi" if model else None
+    try:
+        figures = model_bench.run_ngspice(run, spike_deck(folder, current, model), ["t_spike_us", "i_dark_pa"], osdi)
+    except model_bench.BenchError as error:
+        print(f"  {kind} at {current:.3g} A failed: {error}", flush=True)
+        return None
+    return figures
+
+
+def error_pct(current, point, reference):
+    """Error of Iph*t against 1 nA, Iph being the source plus the photodiode's dark current."""
+    if point is None or reference is None:
+        return None
+    dark = point["i_dark_pa"] * 1e-12
+    charge = (current + dark) * point["t_spike_us"]
+    charge_reference = (REFERENCE + reference["i_dark_pa"] * 1e-12) * reference["t_spike_us"]
+    return 100.0 * (charge / charge_reference - 1.0)
+
+
+def sweep_currents(corners):
+    rows = []
+    for corner in corners:
+        folder = characterise(corner)
+        jobs = [(current, True) for current in MODEL_CURRENTS] + [(current, False) for current in TRANSISTOR_CURRENTS]
+        with ThreadPoolExecutor(WORKERS) as pool:
+            results = list(pool.map(lambda job: spike_point(folder, *job), jobs))
+        model = dict(zip(MODEL_CURRENTS, results[:len(MODEL_CURRENTS)]))
+        transistors = dict(zip(TRANSISTOR_CURRENTS, results[len(MODEL_CURRENTS):]))
+        for current in sorted(set(MODEL_CURRENTS) | set(TRANSISTOR_CURRENTS)):
+            point_model = model.get(current)
+            point_transistors = transistors.get(current)
+            rows.append({
+                "corner": corner,
+                "iph_a": f"{current:.3g}",
+                "t_model_us": fmt(point_model and point_model["t_spike_us"]),
+                "error_model_pct": fmt(error_pct(current, point_model, model.get(REFERENCE))),
+                "t_transistor_us": fmt(point_transistors and point_transistors["t_spike_us"]),
+                "error_transistor_pct": fmt(error_pct(current, point_transistors, transistors.get(REFERENCE))),
+            })
+    with SWEEP_CSV.open("w", newline="") as handle:
+        handle.write(f"# generated by scripts/model_sweep.py currents (make model-sweep) at commit {commit()}\n")
+        handle.write("# empty transistor columns: no transistor point at that current; 'failed': the run failed\n")
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+    print(f"wrote {SWEEP_CSV.relative_to(ROOT)}", flush=True)
+
+
+def fmt(value):
+    return "" if value is None else f"{value:.5g}"
+
+
+def spread_sigmas():
+    """Mismatch sigmas of the model's parameters, from the block benches' samples."""
+    values = SPREAD / "spec" / "values.csv"
+    if not values.exists():
+        sys.exit(f"{values.relative_to(ROOT)} is missing: run make model-spread first")
+    sigmas = {}
+    with values.open() as handle:
+        for row in csv.DictReader(handle):
+            sigmas[row["row"]] = float(row["value"])
+    needed = ["offset_spread", "node_spread", "reset_step_spread"]
+    missing = [name for name in needed if name not in sigmas or not math.isfinite(sigmas[name])]
+    if missing:
+        sys.exit(f"{values.relative_to(ROOT)} lacks {', '.join(missing)}")
+    return sigmas["offset_spread"] * 1e-3, sigmas["node_spread"], sigmas["reset_step_spread"] * 1e-3
+
+
+def model_values(folder):
+    card = (folder / "channel_model.spice").read_text()
+    match = re.search(r"(?m)^\.model channel_model tfs_channel (.*)$", card)
+    if not match:
+        sys.exit(f"no model card in {folder}")
+    return dict((pair.split("=")[0], float(pair.split("=")[1])) for pair in match.group(1).split())
+
+
+def fpn_deck(folder, pixels):
+    """One deck with every pixel, each with its own references, photodiode and request load."""
+    lines = ["* calmspike fixed-pattern run at 1 nA, model pixels",
+             f".include {folder / 'header.spice'}", f".include {folder / 'fixtures.spice'}", ""]
+    for index, parameters in enumerate(pixels):
+        values = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
+        lines.append(f".model pixel_{index} tfs_channel {values}")
+    lines += ["", "vsupply vdd 0 {vdd}", "vbench supply 0 {vdd}", "vlogic logic 0 {vdd}",
+              "ven en_in 0 pulse(0 {vdd} 0.2u 1n 1n 1 2)",
+              "vreset reset_in 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)",
+              "vsense sense_in 0 pulse(0 {vdd} 0.2u 1n 1n 1 2)",
+              "xdrive_en en_in en logic 0 bench_driver",
+              "xdrive_reset reset_in reset logic 0 bench_driver",
+              "xdrive_sense sense_in sense logic 0 bench_driver", ""]
+    for index in range(len(pixels)):
+        lines += [f"xreferences_{index} vreset_{index} vthreshold_{index} ibias_{index} 0 supply bench_references",
+                  f"xphotodiode_{index} pd_{index} 0 bench_photodiode iph=1n",
+                  f"xrequest_{index} req_n_{index} supply 0 bench_request",
+                  f"npixel_{index} vdd 0 ibias_{index} vreset_{index} vthreshold_{index} pd_{index} 0 en reset sense "
+                  f"spike_{index} req_n_{index} pixel_{index}"]
+    lines += ["", ".options gmin=1e-15", ".csparam half={vdd/2}", ".tran 20n 150u",
+              ".save v(reset) " + " ".join(f"v(req_n_{index})" for index in range(len(pixels))),
+              ".control", "run", "meas tran release when v(reset)=half fall=1"]
+    for index in range(len(pixels)):
+        lines += [f"meas tran request_{index} when v(req_n_{index})=half fall=1",
+                  f"let t_pixel_{index} = (request_{index} - release)*1e6",
+                  f'echo "t_pixel_{index} = $&t_pixel_{index}"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def fixed_pattern():
+    folder = BUILD / "typical" / "spec" / "model" / "typical"
+    if not (folder / "channel_model.spice").exists():
+        folder = characterise("typical")
+    nominal = model_values(folder)
+    sigma_offset, spread_capacitance, sigma_step = spread_sigmas()
+    print(f"per-pixel sigmas: offset {sigma_offset * 1e3:.3f} mV, capacitance {spread_capacitance * 100:.3f}%, "
+          f"reset step {sigma_step * 1e3:.3f} mV", flush=True)
+
+    # draw the pixels
+    generator = numpy.random.default_rng(SEED)
+    offsets = nominal["offset"] + sigma_offset * generator.standard_normal(PIXELS)
+    capacitances = nominal["c_node"] * (1.0 + spread_capacitance * generator.standard_normal(PIXELS))
+    steps = nominal["reset_step"] + sigma_step * generator.standard_normal(PIXELS)
+    pixels = []
+    for offset, capacitance, step in zip(offsets, capacitances, steps):
+        pixels.append(dict(nominal, offset=offset, c_node=capacitance, reset_step=step))
+
+    # run them in batches, since one deck of a thousand pixels steps finely at every pixel's edge
+    def run_batch(first):
+        batch = pixels[first:first + BATCH]
+        print(f"running model pixels {first} to {first + len(batch) - 1} at 1 nA", flush=True)
+        names = [f"t_pixel_{index}" for index in range(len(batch))]
+        figures = model_bench.run_ngspice(BUILD / "fpn" / f"batch_{first}", fpn_deck(folder, batch), names,
+                                          osdi=folder / "tfs_channel.osdi")
+        return [figures[name] for name in names]
+
+    try:
+        with ThreadPoolExecutor(WORKERS) as pool:
+            batches = list(pool.map(run_batch, range(0, PIXELS, BATCH)))
+    except model_bench.BenchError as error:
+        sys.exit(f"fixed-pattern run failed: {error}")
+    times = [time for batch in batches for time in batch]
+    with FPN_CSV.open("w", newline="") as handle:
+        handle.write(f"# generated by scripts/model_sweep.py fpn (make model-fpn) at commit {commit()}, "
+                     f"model at typical, seed {SEED}\n")
+        handle.write(f"# sigmas from benches/model_spread.toml at typical: offset {sigma_offset * 1e3:.4f} mV, "
+                     f"capacitance {spread_capacitance * 100:.4f}%, reset step {sigma_step * 1e3:.4f} mV\n")
+        writer = csv.writer(handle)
+        writer.writerow(["pixel", "offset_mv", "c_node_ff", "reset_step_mv", "t_us"])
+        for index, pixel in enumerate(pixels):
+            writer.writerow([index, f"{pixel['offset'] * 1e3:.5g}", f"{pixel['c_node'] * 1e15:.5g}",
+                             f"{pixel['reset_step'] * 1e3:.5g}", f"{times[index]:.6g}"])
+    print(f"wrote {FPN_CSV.relative_to(ROOT)}", flush=True)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) >= 3 and sys.argv[1] == "currents":
+        sweep_currents(sys.argv[2:])
+    elif sys.argv[1:] == ["fpn"]:
+        fixed_pattern()
+    else:
+        sys.exit(__doc__ or "usage: model_sweep.py currents CORNER... | fpn")

@@ -99,17 +99,33 @@ The spike-time error at 300 nA is a stretch row, which gates nothing. It was 3.9
 
 ## Using it
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Verilator, Magic, Netgen, KLayout, GNU make, Python 3 with pytest, and `signoff`, the sign-off command that judges the project. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every failure is on the list in signoff/pending.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Verilator, Icarus Verilog, OpenVAF, Magic, Netgen, KLayout, the OpenROAD flow scripts under `$FLOW_HOME`, GNU make, Python 3 with NumPy and pytest, and `signoff`, the sign-off command that judges the project. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every failure is on the list in signoff/pending.
 
 These commands do the work on a fresh machine:
 
 ```
 make layout      # draws the four blocks into build/layout
 make channel     # builds the sequencer for d_cosim and runs the whole circuit at typical, printing t_spike_us
+make logic       # the sequencer's self-checking bench and its reset test in Icarus
+make flow        # the sequencer through the stock OpenROAD flow on sky130hd
 make check       # what CI runs: the measurement tests, then every configuration in signoff/ side by side, then the pending list
 ```
 
-While you design, run one bench at one corner with `make sim BENCH=spike CORNER=slow_cold`, or one block bench with `make unit BLOCK=preamp CORNER=fast_hot` (bias, integrator, preamp or output). `signoff extract signoff/tfs_preamp.toml tfs_preamp` writes one block's extracted netlist in seconds. Three records run outside CI and are committed: `make sigma` (200 mismatch samples at each corner), `make crossings` (block benches at the crossing corners) and `make times` (run times of the last `make check`). `.ci/run` installs the tools that the project can install and calls `make check`.
+While you design, run one bench at one corner with `make sim BENCH=spike CORNER=slow_cold`, or one block bench with `make unit BLOCK=preamp CORNER=fast_hot` (bias, integrator, preamp, output or node). `signoff extract signoff/tfs_preamp.toml tfs_preamp` writes one block's extracted netlist in seconds.
+
+These records run outside CI and are committed:
+
+| Target | Record |
+|---|---|
+| `make sigma` | 200 mismatch samples of the spike time at each corner, doc/sigma.md and doc/sigma_samples.csv |
+| `make crossings` | block benches at the crossing corners, doc/crossings.md |
+| `make model-spread` | mismatch spread of the model's offset, capacitance and reset step (build/spread, read by model-fpn) |
+| `make model-sweep` | model and transistor spike times from 10 pA to 1 uA, doc/model_sweep.csv |
+| `make model-fpn` | a thousand model pixels at 1 nA, doc/model_fpn.csv |
+| `make plots` | the datasheet's plots in doc/plots |
+| `make times` | run times of the last `make check`, doc/run_times.md |
+
+`.ci/run` installs the tools that the project can install and calls `make check`.
 
 ## Files
 
@@ -117,10 +133,13 @@ While you design, run one bench at one corner with `make sim BENCH=spike CORNER=
 |---|---|
 | cells/ | one SPICE subcircuit per block, with the reason for each size beside the device |
 | layout/ | one Magic script per drawn block, and the drawing procedures that they share |
-| logic/ | the sequencer and its d_cosim wrapper |
-| benches/ | one ngspice deck per figure of the specification, benches/fixtures.spice with the photodiode, references, logic drivers and request row, and the crossing corners |
-| benches/unit/ | block benches, run through signoff/blocks.toml |
+| logic/ | the sequencer and its d_cosim wrapper, and in logic/tb/ its self-checking testbench, a behavioural channel and the reset test |
+| model/ | the channel's Verilog-A model |
+| flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow, and the per-corner slack script |
+| benches/ | one ngspice deck per figure of the specification, benches/fixtures.spice with the photodiode, references, logic drivers and request row, the crossing corners and the model's spread |
+| benches/unit/ | block benches, run through signoff/blocks.toml, which also characterise the model |
+| benches/model/ | the spike deck that the model bench runs on the model and on the transistors |
 | signoff/ | the configurations, the locked limits and the pending list |
-| scripts/ | the layout plot, the records outside CI and the run-time table |
-| tests/ | tests of the benches' measurements on stimuli with known answers, and planted faults |
-| doc/ | design review, design failures, verification notes, the records and the layout plots |
+| scripts/ | the model, logic and flow benches, the model sweeps, the plots, the datasheet tables, the layout pictures and the other records |
+| tests/ | tests of the benches' measurements and scripts on inputs with known answers, and planted faults |
+| doc/ | the datasheet, design review, design failures, verification notes, the records and the plots |

@@ -92,3 +92,7 @@ The hold bench voided its figure when the request came after 10 us, and with the
 ## Planted faults that were not caught
 
 A minimum-length low-threshold NMOS in the bias cell's enable inverter moved the power-down current at fast_hot from 2.72 to 2.84 nA against a 50 nA limit, and disabling both wake-up kicks of the bias lines gave wake-up times of 0.20 to 0.27 us against a 1 us limit (wakeup bench, three corners). Neither slip moves a row, so neither is a planted fault.
+
+## Junction shunts added 5 pA to the node
+
+The channel model first disagreed with the transistors by 0.5% at 1 nA and 2.6% at 100 pA at typical, though it agreed to 0.09% at 10 nA (make model-sweep during design). A 400 us transistor run at typical with no light let the node droop by the equivalent of 5.4 pA, of which the photodiode's own reverse current was 0.73 pA. With `.options gmin=1e-15` the droop fell to 0.77 pA. ngspice's default 1 pS shunt across every junction had put about 4.6 pA on the node at 0.9 V, and the integrator block bench, which already set gmin to 1e-15, did not see it. The spike, dark and match benches, the node capacitance bench and the model's spike deck now set gmin to 1e-15. A `signoff sim` at fast_hot then gave 2.75% at 100 nA (was 2.97%), 5.91% at 300 nA (was 6.15%) and 1.44% at 100 pA and 85 C (was 2.96%).
