@@ -67,10 +67,45 @@ def test_missing_row_fails(tmp_path):
 
 
 def test_fill_replaces_between_markers():
-    text = f"head\n{datasheet.BEGIN}\nold\n{datasheet.END}\ntail\n"
-    assert datasheet.fill(text, "new") == f"head\n{datasheet.BEGIN}\nnew\n{datasheet.END}\ntail\n"
+    begin, end = datasheet.markers("noise")
+    text = f"head\n{begin}\nold\n{end}\ntail\n"
+    assert datasheet.fill(text, "noise", "new") == f"head\n{begin}\nnew\n{end}\ntail\n"
 
 
 def test_fill_without_markers_fails():
     with pytest.raises(datasheet.DatasheetError, match="markers"):
-        datasheet.fill("no markers here\n", "new")
+        datasheet.fill("no markers here\n", "noise", "new")
+
+
+def test_jitter_known_answer():
+    # 300 uV on 200 fF at 1 nA: 300e-6 * 200e-15 / 1e-9 = 60 ns, and a tenth of it at 10 nA
+    assert datasheet.jitter_ns(300.0, 200.0, 1e-9) == pytest.approx(60.0)
+    assert datasheet.jitter_ns(300.0, 200.0, 10e-9) == pytest.approx(6.0)
+
+
+def test_reset_noise_known_answer():
+    # kT/C at 300 K on 200 fF is 144 uV rms
+    assert datasheet.reset_noise_uv(200.0, 300.0) == pytest.approx(143.9, abs=0.1)
+
+
+def test_noise_needs_typical(tmp_path):
+    for config, text in (("calmspike", "row,where,value,unit,netlist\ninput_noise,fast_hot,336,uV rms,x\n"),
+                         ("blocks", "row,where,value,unit,netlist\nnode_capacitance,typical,164,fF,x\n")):
+        report = tmp_path / "signoff" / config / "spec"
+        report.mkdir(parents=True)
+        (report / "values.csv").write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match="input_noise has no typical"):
+        datasheet.noise(tmp_path, "test run")
+
+
+def test_sequencer_rows(tmp_path):
+    report = tmp_path / "signoff" / "calmspike" / "spec"
+    report.mkdir(parents=True)
+    rows = ["row,where,value,unit,netlist", "logic_bench,typical,0,,x", "logic_reset,typical,0,,x",
+            "flow_violations,typical,0,,x", "flow_setup_slack,typical,4.39,ns,x", "flow_hold_slack,typical,0.16,ns,x"]
+    (report / "values.csv").write_text("\n".join(rows) + "\n")
+    lines = datasheet.sequencer(tmp_path, "test run").splitlines()
+    assert "| Setup slack, worse of slow and fast Liberty, 5% derate | 4.39 | ns |" in lines
+    (report / "values.csv").write_text("\n".join(rows[:-1]) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="flow_hold_slack"):
+        datasheet.sequencer(tmp_path, "test run")

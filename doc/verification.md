@@ -1,6 +1,6 @@
 # Verification notes
 
-These notes cover what CI does not show by itself: the spike-time sigma budget, the records that run outside CI, and how the long benches were shortened.
+These notes cover what CI does not show by itself: the spike-time sigma budget, how the model and the sequencer are checked, the records that run outside CI, and how the long benches were shortened.
 
 ## Spike-time sigma
 
@@ -15,11 +15,29 @@ The untrimmed sigma at 1 nA is set by the comparator's trip level and by the cha
 
 `make sigma` runs the match bench over 200 fixed-seed samples of the schematic at each corner and writes doc/sigma.md. The record there gave 0.600% at typical, 0.587% at slow_cold and 0.614% at fast_hot. The specification's limit is 1%, and the design target of 0.6% is missed by 0.014% at fast_hot, so it is listed in signoff/pending. The loads are the next place to gain, but larger loads move the CMFB's vcmfb pole, which its compensation was drawn for.
 
+## Behavioural model
+
+The model bench runs at each corner in CI. It compiles model/tfs_channel.va with OpenVAF, runs the bias, integrator, preamplifier, output and node block benches on the netlists that signoff supplies for that corner, writes the model card, and then runs benches/model/spike.sp twice at 10 nA, once on the extracted channel and once on the model, with the same photodiode, references and drivers. The node bench measures the capacitance on the channel with the preamplifier biased and an ideal current in place of the photodiode, so the model's pd adds the photodiode's junction once. spike_error_pct is the magnitude of the difference of the two spike times.
+
+At 100 nA the model's spike time is 4 to 8 ns shorter than the transistors' over the corners (make model-sweep of commit 3731a30, doc/model_sweep.csv), so its error against 1 nA reads 0.5 to 1.0 points lower. Its output-stage lag is the block bench's figure on a 5 mV/ns ramp, while in the channel the preamplifier's output ramps more slowly. At 10 nA the difference is below 0.1% of the spike time, and at 1 nA and 100 pA the two agree within 0.3%.
+
+The planted circuit fault sense_bars_half_length (signoff/blocks.toml) draws and netlists the CMFB's sense bars at half length. The preamplifier block bench then gives a gain of 4.7 at typical in place of 8.6, which fails the project's preamp_gain row (at least 6), and the model would take that gain and a pole near 34 MHz.
+
+## Sequencer
+
+The logic bench runs the sequencer in Icarus twice. The self-checking testbench drives start, stop and ack 30 ns after a clock edge, as an asynchronous source would, around a behavioural channel whose spike follows C·ΔV/Iph after reset falls while sense is 1. It checks the exact clock of every output edge, the outputs in every state, and the number of frames and requests, and prints the failed checks. The reset test holds rst_n low with start high, samples the outputs before the first clock edge and after four edges in reset, releases it, and counts outputs that are X or Z. Two planted faults are caught: start taken as a level (start_held and reset_in_frame fail) and busy left out of the reset branch (five unknown samples).
+
+The flow bench runs the stock flow with CORNERS = slow fast, then reads the final database again with both Liberty corners and their parasitics (flow/corner_slacks.tcl), because the flow's own reports give only the worse of the two. It fails when the two disagree by more than 20 ps, when a report or figure is missing, or when check_setup finds an unconstrained path.
+
 ## Records outside CI
 
 | Command | Writes | What it runs |
 |---|---|---|
-| `make sigma` | doc/sigma.md | match bench, 200 samples, three corners, schematic |
+| `make sigma` | doc/sigma.md, doc/sigma_samples.csv | match bench, 200 samples, three corners, schematic |
+| `make model-spread` | build/spread | preamplifier and node block benches, 100 and 30 mismatch samples at typical, extracted |
+| `make model-sweep` | doc/model_sweep.csv | model bench at three corners, then the spike deck on the model from 10 pA to 1 uA and on the extracted channel at 100 pA, 1 nA, 10 nA, 100 nA and 300 nA |
+| `make model-fpn` | doc/model_fpn.csv | a thousand model pixels at 1 nA, with offset, capacitance and reset step drawn from the spread's sigmas, seed 1 |
+| `make plots` | doc/plots | ripple, CMFB and wake-up benches at typical and the worst corner, and the model records |
 | `make crossings` | doc/crossings.md | the four block benches of signoff/blocks.toml at five crossing corners (benches/crossings.toml), drawn blocks extracted |
 | `make times` | doc/run_times.md | reads the run folders of the last `make check` |
 

@@ -1,0 +1,164 @@
+# calmspike datasheet
+
+calmspike is a time-to-first-spike readout channel for one photodiode, delivered as a hard macro on SKY130 with a 1.8 V supply. The channel resets a node of about 200 fF (the photodiode included) to 0.9 V, lets the photocurrent discharge it, and pulls an open-drain request low when the node crosses 0.4 V. The spike time is t = C·ΔV/Iph with ΔV = 0.5 V, so 1 nA gives about 100 us, 10 nA 10 us and 100 nA 1 us. A SystemVerilog sequencer, clocked at 10 MHz, wakes the channel, holds the reset, raises a request on the spike and powers the channel down once the request is acknowledged.
+
+The channel's accuracy is stated against its own result at 1 nA, so a fixed charge (switch injection, the comparator's own charge, the junctions' nonlinearity, a systematic offset) cancels. What remains is the comparator's lag, the reset switch's drop under photocurrent and the node's leakage.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| ibias | input | 1 uA reference current into the pin |
+| vreset | input | reset level, 0.9 V |
+| vthreshold | input | threshold, 0.4 V, also the preamplifier's output common mode |
+| pd | inout | photodiode cathode, anode at vss |
+| vpark | input | rail for the parked photodiode |
+| en | input | 1 powers the bias, preamplifier, CMFB and output stage |
+| reset | input | 1 holds the node at vreset, makes spike transparent and releases req_n |
+| sense | input | 1 puts the photodiode on the node, 0 parks it on vpark |
+| spike | output | decision, transparent while reset is 1, else latched from the first crossing while sense is 1 |
+| req_n | output | open-drain request, low while spike is 1, en is 1 and reset is 0 |
+
+The sequencer, tfs_sequencer, is synthesised from logic/tfs_sequencer.sv.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 10 MHz clock |
+| rst_n | input | asynchronous reset, active low |
+| start | input | a rising edge starts a frame; synchronous to clk |
+| stop | input | ends a frame without a spike; synchronous to clk |
+| spike | input | from the channel, asynchronous, through a two-flop synchroniser |
+| ack | input | acknowledge from the receiver, asynchronous, through a two-flop synchroniser |
+| en, reset, sense | output | to the channel |
+| req | output | request to the receiver, four-phase handshake on levels |
+| busy | output | 1 from the start of a frame until the receiver releases ack |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -20 | 27 | 85 | C |
+| Reference current into ibias | | 1 | | uA |
+| Reset level vreset | | 0.9 | | V |
+| Threshold vthreshold | | 0.4 | | V |
+| Photocurrent, specified accuracy | 0.0001 | | 0.1 | uA |
+| Photodiode capacitance at 0.65 V | | 40 | | fF |
+| Request pull-up (off the macro) | | 50 kOhm to vdd, 200 fF | | |
+| Sequencer clock | | 10 | | MHz |
+
+Each figure below was simulated with the reset level through 1 kOhm, the threshold through 10 kOhm with 1 pF, and the logic inputs from sky130_fd_sc_hd__buf_2 drivers.
+
+## Operation
+
+A frame runs through six states. You start it with a rising edge on start. A start held high begins only one frame.
+
+```
+state    idle |   wake, 16 clocks   |     integrate      |  request  |  off  | idle
+start   __/‾‾\_______________________________________________________________________
+en      _____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________________
+reset   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+sense   _____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________________
+node    0.9 V ---------------------\__ falls at Iph/C __ 0.4 V, then held
+spike   _______________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________________
+req_n   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+req     ___________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________________
+ack     ____________________________________________________/‾‾‾‾‾‾‾‾‾‾‾\_______________
+busy    _____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________
+```
+
+| Event | Timing |
+|---|---|
+| en, sense and busy rise | at the first clock edge after start rises |
+| reset falls (integration starts) | 16 clocks (1.6 us) after en rises |
+| req_n falls | t = C·ΔV/Iph after reset falls at the node, not quantised by the clock |
+| req rises | at the third clock edge after spike rises |
+| en and req fall, reset rises, sense falls | at the third clock edge after ack rises |
+| busy falls | at the third clock edge after ack falls |
+
+The spike time is measured in the analog domain, from reset falling at the channel to req_n falling through vdd/2. The latch sets on the first crossing after reset, so one frame gives exactly one request even when noise dithers a slow ramp. Once the spike is latched the channel parks the photodiode on vpark by itself, so a bright pixel cannot drive the node below vss before the sequencer answers.
+
+A stop during integrate parks the photodiode at once, which freezes the node, and keeps the channel powered for three clocks. A spike already latched in that window is still reported with a request, and otherwise the channel powers down without one. A start while busy, an ack without a request and a spike outside integrate are ignored.
+
+## Electrical characteristics
+
+The drawn blocks (integrator, preamplifier, CMFB, output stage) were simulated from their extracted layouts, and the bias cell from its schematic with estimated wire loads. A row marked model compares the Verilog-A model with the extracted transistors.
+
+<!-- characteristics: generated by scripts/datasheet.py, do not edit -->
+<!-- end of characteristics -->
+
+## Curves
+
+The spike time follows C·ΔV/Iph over five decades. Its error against 1 nA grows above 100 nA, where the comparator's lag of about 20 to 25 ns becomes a visible part of the spike time, and turns slightly negative at 100 pA and below, where the node's leakage and the photodiode's reverse current are a larger part of the photocurrent. The lines are the model at each corner and the circles are the extracted transistors (make model-sweep, doc/model_sweep.csv).
+
+![Spike time and error against photocurrent](plots/spike_time.png)
+
+The fixed-pattern spread at 1 nA comes mostly from the preamplifier's offset. The model's thousand pixels take their offset, node capacitance and reset step from the mismatch sigma of the block benches (make model-spread and make model-fpn, doc/model_fpn.csv), and the transistors are the 200 samples of make sigma on the schematic (doc/sigma_samples.csv). The model gives a sigma over mean of 0.53% against 0.60% for the transistors, because it leaves out the output stage's offset and the other small terms.
+
+![Fixed-pattern spread at 1 nA](plots/spike_spread.png)
+
+The spike time at 10 nA moves by about 0.1% at most under a 20 mVpp, 5 MHz square ripple on vdd, at any phase of the ripple. The bench resolves the shift to about 1 ns of spike time (0.01%).
+
+![Ripple shift against phase](plots/ripple_shift.png)
+
+The CMFB loop, broken by double injection at its drive, keeps more than 50 degrees of phase margin with the preamplifier balanced and with its pair fully steered.
+
+![CMFB loop gain](plots/cmfb_loop.png)
+
+After en rises, spike is valid within 0.2 us with the node 20 mV above or below the threshold, well inside the 1 us that the wake-up state allows (reset is held for 1.6 us).
+
+![Wake-up](plots/wakeup.png)
+
+## Noise
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient, so the channel's noise is an estimate. The noise bench runs .noise on the comparator at balance and integrates the noise referred to the node from 1 kHz to 1 GHz. If that noise is taken as a random shift of the trip level in each frame, the spike-time jitter is σt = vn·C/Iph, the same fraction vn/ΔV of the spike time at every current. The reset switch also leaves kT/C noise on the node when it opens, which .noise does not see, and the table adds it.
+
+<!-- noise: generated by scripts/datasheet.py, do not edit -->
+<!-- end of noise -->
+
+The estimate is pessimistic for slow ramps, since the comparator's noise bandwidth is far wider than the rate at which a slow ramp passes the threshold. It leaves out the photocurrent's own shot noise, which is the light's and not the channel's.
+
+## Sequencer
+
+The sequencer was taken through the stock OpenROAD flow on sky130_fd_sc_hd by flow/config.mk, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, a 100 ns clock and a 5% derate in flow/constraint.sdc. It has 129 cells on a 60 x 60 um die. Its self-checking testbench (logic/tb/) runs it in Icarus around a behavioural channel through a normal frame, a stop in integrate and in the three-clock window, early and late acknowledges, a spike outside integrate, a start while busy, a start held high and a reset in mid-frame.
+
+<!-- sequencer: generated by scripts/datasheet.py, do not edit -->
+<!-- end of sequencer -->
+
+start and stop are sampled directly and must be synchronous to clk. spike and ack pass two-flop synchronisers, and the constraints bound them only up to the first stage.
+
+## Behavioural model
+
+model/tfs_channel.va is a continuous-time Verilog-A model of tfs_channel with the same ports. It compiles with OpenVAF and uses no event functions. The node integrates the current through pd into its capacitance, starting from the reset level plus the step that the reset switch leaves. The preamplifier is a gain with one pole, a swing limit, an offset and a supply term, and the decision is a smooth high-gain stage followed by the output stage's lag. The latch and the request follow the transistors' rules: transparent in reset, set by a decision while sensing, held until reset or power-down, and parking the photodiode once set.
+
+Its parameters come from the block benches, run at the same corner as the transistors.
+
+| Parameter | Bench | Figure |
+|---|---|---|
+| c_node | benches/unit/tfs_node.sp, the channel with its preamplifier biased and an ideal photocurrent | capacitance from 0.88 to 0.42 V, the photodiode excluded |
+| reset_step | the same | the node's step as reset falls, from the ramp extrapolated back to the release |
+| swing | the same | the preamplifier's differential output in reset |
+| gain, bandwidth, offset, supply_rejection | benches/unit/tfs_preamp.sp | low-frequency gain, -3 dB frequency, offset referred to the node, 5 MHz supply ripple referred to the node |
+| r_reset, r_sense, leakage | benches/unit/tfs_integrator.sp | switch resistances passing 0.9 V, node leakage averaged over 0.4 and 0.9 V |
+| delay | benches/unit/tfs_output.sp | lag from the differential crossing to req_n at 5 mV/ns |
+| supply_current | the bias, preamplifier and output benches | active supply current |
+
+The model bench (scripts/model_bench.py, run by signoff at each corner) runs these block benches on the netlists that signoff supplies, writes the model card, and runs the model and the transistors at 10 nA in the same deck. To use the model in your own deck, compile it with `openvaf model/tfs_channel.va`, load it with `osdi tfs_channel.osdi` in .spiceinit, and take the model card and the wrapper subcircuit from channel_model.spice in the bench's run folder.
+
+## Layout
+
+The integrator, preamplifier, CMFB and output stage are drawn in Magic by one script each (layout/), from the kit's device generators. The preamplifier's pair is a common centroid with dummies, and the CMFB's sense resistors are interleaved bars. Each block passes DRC and LVS in its own configuration. The bias cell is a schematic with estimated wire loads.
+
+| Block | Area (um²) |
+|---|---|
+| tfs_integrator | 399 |
+| tfs_preamp | 1050 |
+| tfs_cmfb | 1491 |
+| tfs_output | 1433 |
+
+| tfs_integrator | tfs_preamp |
+|---|---|
+| ![tfs_integrator](layout/tfs_integrator.png) | ![tfs_preamp](layout/tfs_preamp.png) |
+| tfs_cmfb | tfs_output |
+| ![tfs_cmfb](layout/tfs_cmfb.png) | ![tfs_output](layout/tfs_output.png) |
