@@ -16,8 +16,9 @@ vsense sense_in 0 pulse(0 {vdd} 0.2u 1n 1n 1 2)
 xpixel en_in reset_in sense_in spike req_n vdd supply logic 0 bench_pixel iph=1n
 
 .tran 20n 130u
-* The default 1 pS junction shunts would add about 5 pA to the node.
-.options gmin=1e-15
+* The default 1 pS junction shunts would add about 5 pA to the node. At
+* 1e-15 the operating point fails at slow_cold, so 10 fS leaves about 0.5 pA.
+.options gmin=1e-14
 
 .save v(xpixel.reset) v(req_n)
 

@@ -166,7 +166,7 @@ def fpn_deck(folder, pixels):
                   f"xrequest_{index} req_n_{index} supply 0 bench_request",
                   f"npixel_{index} vdd 0 ibias_{index} vreset_{index} vthreshold_{index} pd_{index} 0 en reset sense "
                   f"spike_{index} req_n_{index} pixel_{index}"]
-    lines += ["", ".options gmin=1e-15", ".csparam half={vdd/2}", ".tran 20n 150u",
+    lines += ["", ".options gmin=1e-14", ".csparam half={vdd/2}", ".tran 20n 150u",
               ".save v(reset) " + " ".join(f"v(req_n_{index})" for index in range(len(pixels))),
               ".control", "run", "meas tran release when v(reset)=half fall=1"]
     for index in range(len(pixels)):

@@ -24,8 +24,9 @@ xreplica 0 bench_replica
 
 .csparam half={vdd/2}
 
-* The default 1 pS junction shunts would add about 5 pA to the node.
-.options gmin=1e-15
+* The default 1 pS junction shunts would add about 5 pA to the node. At
+* 1e-15 the operating point fails at slow_cold, so 10 fS leaves about 0.5 pA.
+.options gmin=1e-14
 
 .save v(xpixel.reset) v(req_n) i(v.xreplica.vhold)
 

@@ -26,8 +26,9 @@ xdut vdd 0 ibias vreset vthreshold pd 0 en reset sense spike req_n tfs_channel
 
 .csparam half={vdd/2}
 
-* The default 1 pS junction shunts would add about 5 pA to the node.
-.options gmin=1e-15
+* The default 1 pS junction shunts would add about 5 pA to the node. At
+* 1e-15 the operating point fails at slow_cold, so 10 fS leaves about 0.5 pA.
+.options gmin=1e-14
 
 .save v(reset) v(xdut.vint) v(xdut.outp) v(xdut.outn) v(req_n)
 
