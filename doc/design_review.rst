@@ -136,4 +136,4 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The integrator's block bench counts the photodiode junction in the node capacitance, and the model adds the photodiode again through pd.
      - moderate
      - The node block bench (benches/unit/tfs_node.sp) measures the capacitance on the channel with the preamplifier biased and an ideal photocurrent, from 0.88 to 0.42 V, and the model adds the photodiode through pd.
-     - node bench, 164 fF at typical (155 to 173 fF); model bench, spike_error_pct at 10 nA
+     - node bench, 164 fF at typical (155 to 173 fF); model bench, 0.087 to 0.221% at 10 nA (.ci/run of commit ad611b5)

@@ -83,7 +83,9 @@ def spread(by_corner):
 def number(value):
     if value is None:
         return ""
-    return f"{value:.3g}" if abs(value) < 1000 else f"{value:.0f}"
+    if abs(value) >= 1000:
+        return f"{value:.0f}"
+    return f"{value:.4g}" if abs(value) >= 10 else f"{value:.3g}"
 
 
 def table(build, run):

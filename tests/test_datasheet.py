@@ -52,10 +52,15 @@ def test_table_row_of_one_report(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "ROWS", [row for row in datasheet.ROWS if row[3] in
                                             ("function", "spike_sigma", "standby_current", "active_power")])
     lines = datasheet.table(tmp_path, "test run").splitlines()
-    assert "| Spike time | 10 nA, whole circuit with the sequencer | 9.54 | 10.2 | 10.9 | us | extracted |" in lines
+    assert "| Spike time | 10 nA, whole circuit with the sequencer | 9.54 | 10.25 | 10.91 | us | extracted |" in lines
     assert any(line.startswith("| Spike-time sigma over mean |") and "| 0.5 | 0.52 | 0.54 | % |" in line for line in lines)
     assert any(line.startswith("| Power-down current |") and "|  |  | 2.83 | nA |" in line for line in lines)
     assert any(line.startswith("| Active power |") and "|  | 27.3 |  | uW |" in line for line in lines)
+
+
+def test_numbers_keep_three_or_four_digits():
+    assert [datasheet.number(value) for value in (0.05173, 2.7488, 58.255, 164.04, 1490.9, None)] == \
+        ["0.0517", "2.75", "58.26", "164", "1491", ""]
 
 
 def test_missing_row_fails(tmp_path):

@@ -2,7 +2,7 @@
 
 calmspike is a time-to-first-spike readout channel for one photodiode, built as a hard macro on SKY130 at 1.8 V. The channel resets a 200 fF integration node to 0.9 V, lets the photocurrent discharge it, and pulls an open-drain request low when the node crosses a 0.4 V threshold. The spike time is t = C·ΔV/Iph with ΔV = 0.5 V, so 1 nA gives 100 us, 10 nA gives 10 us and 100 nA gives 1 us. A SystemVerilog sequencer, clocked at 10 MHz, wakes the channel, holds the reset for 16 clocks, raises the request on a spike and powers the channel down once the request is acknowledged.
 
-The comparator is a constant-lag differential design. The two res_high_po resistors that sense the preamplifier's output common mode are also its differential load, so the preamplifier has a gain of 8.6 and a bandwidth of 18.0 MHz at typical on the extracted layouts (7.1 to 10.2 and 16.4 to 20.6 MHz over the corners, preamp block bench in the make check of commit 3d7b543). Its lag is a few nanoseconds and nearly independent of the ramp rate, and the fully differential path, referenced to the threshold line, rejects supply ripple. The input pair sits in an n-well tied to the reset line, which is never below the node, so the pair's gate charge does not spread with its threshold.
+The comparator is a constant-lag differential design. The two res_high_po resistors that sense the preamplifier's output common mode are also its differential load, so the preamplifier has a gain of 8.6 and a bandwidth of 18.0 MHz at typical on the extracted layouts (7.1 to 10.2 and 16.4 to 20.6 MHz over the corners, preamp block bench in the .ci/run of commit ad611b5). The preamplifier's pole and the output stage's 11 ns give a lag of about 20 ns at typical, and the fully differential path, referenced to the threshold line, rejects supply ripple. The input pair sits in an n-well tied to the reset line, which is never below the node, so the pair's gate charge does not spread with its threshold.
 
 Once a spike is latched while reset is low, the channel parks its photodiode by itself, so a bright pixel cannot drive the node below vss before the sequencer answers, and the second stage is held at its decided rail while the request waits.
 
@@ -62,23 +62,30 @@ The integrator, preamplifier, CMFB and output stage are drawn in Magic by one sc
 
 ## Results
 
-The figures below are from one `make check` of commit 3d7b543 on 2026-12-20, which ran every configuration in signoff/. The four drawn blocks ran from their extracted layouts and the bias cell from its schematic with estimated wire loads (signoff labels such a row "on the schematic" because one block is a schematic). Worst is over the typical, slow_cold (ss, 1.62 V, -20 C, passives high) and fast_hot (ff, 1.98 V, 85 C, passives low) corners. The verdict for signoff/calmspike.toml was SIGNOFF OPEN, with the rows still to be built listed in signoff/pending, and every other configuration gave SIGNOFF PASS.
+The figures below are from one `.ci/run` of commit ad611b5 in a fresh clone, which ran `make check`: the tests, then every configuration in signoff/ side by side. The four drawn blocks ran from their extracted layouts and the bias cell from its schematic with estimated wire loads. signoff labels a row of calmspike.toml or blocks.toml "on the schematic" because one block is a schematic, and each run's cells.spice shows the other four "extracted by Magic". Worst is over the typical, slow_cold (ss, 1.62 V, -20 C, passives high) and fast_hot (ff, 1.98 V, 85 C, passives low) corners. Every configuration gave SIGNOFF PASS. The planted faults were caught: reset_switch_standard_pmos by error_100n (7.37% at slow_cold), start_as_level by logic_bench (17 failed checks), busy_without_reset by logic_reset (5 unknown samples), sense_bars_half_length by the preamplifier gain in signoff/blocks.toml (3.90 to 5.63 against at least 6) and cmfb_error_drains_swapped by LVS.
+
+The [datasheet](doc/datasheet.md) has the electrical characteristics with their minimum, typical and maximum, the curves, the noise estimate, the sequencer's timing and the model.
 
 | Row | Limit | Worst | Where | Range over corners | View |
 |---|---|---|---|---|---|
 | Whole circuit with the sequencer at 10 nA, spike time | 9 to 11 us at typical | 10.25 us | typical | | extracted |
 | The same over process, supply and temperature | 7.5 to 12.5 us | 10.91 us | slow_cold | 9.54 to 10.91 us | extracted |
-| Spike-time error at 100 nA against 1 nA | at most 5% | 2.97% | fast_hot | 2.28 to 2.97% | extracted |
-| Spike-time error at 300 nA (stretch) | at most 5% | 6.15%, missed | fast_hot | 5.03 to 6.15% | extracted |
-| Spike-time error at 100 pA, 85 C (stretch) | at most 10% | 2.96% | fast_hot | 2.72 to 2.96% | extracted |
+| Spike-time error at 100 nA against 1 nA | at most 5% | 2.75% | fast_hot | 2.05 to 2.75% | extracted |
+| Spike-time error at 300 nA (stretch) | at most 5% | 5.91%, missed | fast_hot | 4.80 to 5.91% | extracted |
+| Spike-time error at 100 pA, 85 C (stretch) | at most 10% | 1.46% | fast_hot | 1.14 to 1.46% | extracted |
 | Spike-time shift under 20 mVpp 5 MHz ripple, worst phase | at most 1% | 0.105% | fast_hot | 0.052 to 0.105% | extracted |
 | CMFB phase margin, balanced and fully steered | at least 50 deg | 58.3 deg | slow_cold | 58.3 to 66.7 deg | extracted |
-| The same on the schematic (`signoff sim ... --schematic`, commit 3d7b543) | at least 50 deg | 62.1 deg | slow_cold | 62.1 to 70.0 deg | schematic |
 | Enable to valid output at 20 mV overdrive | at most 1 us | 0.178 us | fast_hot | 0.166 to 0.178 us | extracted |
 | Power-down current at fast_hot | at most 50 nA | 2.83 nA | fast_hot | | extracted |
 | Active power, reference included | at most 36 uW | 27.3 uW | typical | | extracted |
-| Spike-time sigma over mean at 1 nA, 30 mismatch samples | at most 1% | 0.537% | fast_hot | 0.503 to 0.537% | extracted |
-| The same, 200 samples (`make sigma`, doc/sigma.md) | at most 1%, target 0.6% | 0.614% | fast_hot | 0.587 to 0.614% | schematic |
+| Spike-time sigma over mean at 1 nA, 30 mismatch samples | at most 1% | 0.535% | fast_hot | 0.503 to 0.535% | extracted |
+| The same, 200 samples (`make sigma` of commit f358c39, doc/sigma.md) | at most 1%, target 0.6% | 0.613% | fast_hot | 0.586 to 0.613% | schematic |
+| Verilog-A model against transistors, spike time at 10 nA | at most 3% | 0.221% | slow_cold | 0.087 to 0.221% | model and extracted |
+| Sequencer self-checking testbench, failed checks | 0 | 0 | RTL, Icarus | | |
+| Sequencer outputs X or Z after reset, Icarus | 0 | 0 | RTL, Icarus | | |
+| Sequencer routed on sky130_fd_sc_hd, routing, DRC and antenna violations | 0 | 0 | slow and fast Liberty | | routed |
+| Sequencer setup slack, 10 MHz, 5% derate | at least 0 ns | 4.39 ns | slow | 4.39 (slow), 4.81 ns (fast) | routed |
+| Sequencer hold slack, 10 MHz, 5% derate | at least 0 ns | 0.162 ns | fast | 0.411 (slow), 0.162 ns (fast) | routed |
 | Input-referred noise, from .noise, 1 kHz to 1 GHz (stretch) | reported | 266 uV rms | typical | 224 to 336 uV rms | extracted |
 | Drawn area: integrator, preamplifier, CMFB, output stage (stretch) | reported | 399, 1050, 1491, 1433 um2 | | | layout |
 
@@ -93,9 +100,17 @@ The project's own rows in the same run:
 | Power-down current at fast_hot and 1.62 V | at most 50 nA | 2.48 nA | fast_hot |
 | Extra supply current while a request waits | at most 2 uA | 1.01 uA | typical |
 
-Each drawn block also has a configuration of its own, signoff/tfs_<block>.toml, that holds it alone with the rest of the channel as schematics. In the same run each passed DRC (KLayout's deck and Magic's full rules) and LVS, with its row at 2.23% (error at 100 nA, integrator), 0.061% (ripple shift, preamplifier), 61.8 deg (phase margin, CMFB) and 0.156 us (wake-up, output stage), each the worst of the three corners. The block benches of signoff/blocks.toml (gain, bandwidth, offset, supply rejection, switch resistance, node leakage, bias settling, output-stage lag and power-down currents) met their rows at every corner, and doc/crossings.md holds the same benches at five crossing corners.
+Each drawn block also has a configuration of its own, signoff/tfs_<block>.toml, that holds it alone with the rest of the channel as schematics. In the same run each passed DRC (KLayout's deck and Magic's full rules) and LVS, with its row at 2.01% (error at 100 nA, integrator), 0.061% (ripple shift, preamplifier), 61.8 deg (phase margin, CMFB) and 0.156 us (wake-up, output stage), each the worst of the three corners. The block benches of signoff/blocks.toml (gain, bandwidth, offset, supply rejection, switch resistance, node leakage and capacitance, bias settling, output-stage lag and power-down currents) met their rows at every corner, and doc/crossings.md holds them at five crossing corners.
 
-The spike-time error at 300 nA is a stretch row, which gates nothing. It was 3.98% on the first cut's schematic and grew with the larger input pair and with the layout's wiring on the preamplifier's outputs. doc/failures.md has the three attempts, and the row is listed in signoff/pending with its best figure. The Verilog-A model, the sequencer's own benches and its OpenROAD flow are not built yet, so their rows are listed there too.
+### Still open
+
+These rows stand in signoff/pending and are printed by every `make check`:
+
+| Row | Reason |
+|---|---|
+| sigma_budget | The 200-sample record of commit f358c39 gave 0.613% at fast_hot against the design target of 0.6%. The specification's limit of 1% is met. |
+| error_300n_stretch | The stretch row at 300 nA reads 5.91% at fast_hot (limit 5%). doc/failures.md records three design attempts, and the row gates nothing. |
+| flow_slack_notes | The machine's notes on the stock flow place its slacks in 6_finish.rpt, which with two corners gives only the worse one. flow/corner_slacks.tcl reads each corner from the final database. |
 
 ## Using it
 

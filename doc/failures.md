@@ -73,7 +73,7 @@ The stretch row at 300 nA (at most 5%) was met on the first cut's schematic at 3
 | The four blocks drawn | make check of commit 14e8f4d, extracted | 6.73% |
 | Output wiring of the preamplifier and coupling of the CMFB's chains cut | make check of commit 3d7b543, extracted | 6.15% |
 
-The error at 300 nA is mostly the comparator's lag on a ramp of 1.5 mV/ns, and the lag follows the preamplifier's output pole, which the layout moved from 25 to 16 MHz at slow_cold. What is left on the outputs is the resistor heads of the CMFB and the pair's own drain stripes. Redrawing the pair's dummies and spacing the resistor bars wider would each gain about 1 MHz in trial extractions during design, and more preamplifier current would gain more, with 8.7 uW left below the active-power limit. The row gates nothing and stays listed in signoff/pending with its best figure.
+The error at 300 nA is mostly the comparator's lag on a ramp of 1.5 mV/ns, and the lag follows the preamplifier's output pole, which the layout moved from 25 to 16 MHz at slow_cold. What is left on the outputs is the resistor heads of the CMFB and the pair's own drain stripes. Redrawing the pair's dummies and spacing the resistor bars wider would each gain about 1 MHz in trial extractions during design, and more preamplifier current would gain more, with 8.7 uW left below the active-power limit. The row gates nothing and stays listed in signoff/pending with its best figure. Once the benches stopped adding junction shunts to the node (below), the same design read 5.91% in the .ci/run of commit ad611b5, with no change to the circuit.
 
 ## Drawn sense resistors read 3.7% high
 

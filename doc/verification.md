@@ -13,7 +13,7 @@ The untrimmed sigma at 1 nA is set by the comparator's trip level and by the cha
 | Gate charge of the input pair, seen as a slope spread | 0.16% | 0.16% |
 | Total measured, trip level 3.0 mV | | 0.665% |
 
-`make sigma` runs the match bench over 200 fixed-seed samples of the schematic at each corner and writes doc/sigma.md. The record there gave 0.600% at typical, 0.587% at slow_cold and 0.614% at fast_hot. The specification's limit is 1%, and the design target of 0.6% is missed by 0.014% at fast_hot, so it is listed in signoff/pending. The loads are the next place to gain, but larger loads move the CMFB's vcmfb pole, which its compensation was drawn for.
+`make sigma` runs the match bench over 200 fixed-seed samples of the schematic at each corner and writes doc/sigma.md and doc/sigma_samples.csv. The record of commit f358c39 gave 0.599% at typical, 0.586% at slow_cold and 0.613% at fast_hot. The specification's limit is 1%, and the design target of 0.6% is missed by 0.013% at fast_hot, so it is listed in signoff/pending. The loads are the next place to gain, but larger loads move the CMFB's vcmfb pole, which its compensation was drawn for.
 
 ## Behavioural model
 
@@ -21,7 +21,7 @@ The model bench runs at each corner in CI. It compiles model/tfs_channel.va with
 
 At 100 nA the model's spike time is 4 to 8 ns shorter than the transistors' over the corners (make model-sweep of commit 3731a30, doc/model_sweep.csv), so its error against 1 nA reads 0.5 to 1.0 points lower. Its output-stage lag is the block bench's figure on a 5 mV/ns ramp, while in the channel the preamplifier's output ramps more slowly. At 10 nA the difference is below 0.1% of the spike time, and at 1 nA and 100 pA the two agree within 0.3%.
 
-The planted circuit fault sense_bars_half_length (signoff/blocks.toml) draws and netlists the CMFB's sense bars at half length. The preamplifier block bench then gives a gain of 4.7 at typical in place of 8.6, which fails the project's preamp_gain row (at least 6), and the model would take that gain and a pole near 34 MHz.
+The planted circuit fault sense_bars_half_length (signoff/blocks.toml) draws and netlists the CMFB's sense bars at half length. The preamplifier block bench then gives a gain of 4.7 at typical in place of 8.6 (3.90 to 5.63 over the corners in the .ci/run of commit ad611b5), which fails the project's preamp_gain row (at least 6), and the model would take that gain and a pole near 34 MHz.
 
 ## Sequencer
 
