@@ -15,7 +15,7 @@ Xhold_spike_p hold_n spike vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.243
 Xhold_reset_p hold_n reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xhold_spike_n hold_n spike hold_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xhold_reset_n hold_stack reset_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* sense_b = not(sense and hold_n)
+* sense_b = not(sense and hold_n), the same L=0.5 sizes
 Xsense_gate_p1 sense_b sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xsense_gate_p2 sense_b hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xsense_gate_n1 sense_b sense sense_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -25,6 +25,7 @@ Xsense_gate_n2 sense_stack hold_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 a
 * The park switch is driven one stage after the sense switch, so the
 * photodiode reaches the node before its park path opens. Opened first, the
 * park gates' channel charge drove pd to -0.17 V at fast_hot.
+* L=0.5 as the reset inverter, each driving a few fF of switch gate
 Xsense_inverter_p sense_on sense_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xsense_inverter_n sense_on sense_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpark_inverter_p park_on sense_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -129,18 +129,27 @@ def rewrite_deck(text, header, netlist, channel, fixtures):
     return "\n".join(out) + "\n"
 
 
+def log_errors(log):
+    """ngspice's error lines, and its failed measures, which keep their old value and void what rests on them."""
+    return [line for line in log.splitlines()
+            if line.lstrip().lower().startswith("error") or re.search(r"\bmeas\b.*\bfailed\b", line)]
+
+
 def run_ngspice(folder, deck_text, names, osdi=None):
     """Run one deck in its own folder and return its figures."""
     folder.mkdir(parents=True, exist_ok=True)
     init = SPICEINIT + (f"osdi {osdi}\n" if osdi else "")
     (folder / ".spiceinit").write_text(init)
     (folder / "run.sp").write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    except OSError as error:
+        raise BenchError(f"ngspice did not start: {error}") from None
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     if result.returncode != 0:
         raise BenchError(f"ngspice stopped with status {result.returncode}, see {folder}/run.log")
-    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
+    errors = log_errors(log)
     if errors:
         raise BenchError(f"ngspice reported {errors[0]!r}, see {folder}/run.log")
     return read_figures(log, names)
@@ -162,8 +171,11 @@ def main():
         # shared files
         print(f"model bench at {corner}: compiling {MODEL_SOURCE.name}", flush=True)
         osdi = work / "tfs_channel.osdi"
-        compiled = subprocess.run(["openvaf", str(MODEL_SOURCE), "-o", str(osdi)],
-                                  capture_output=True, text=True)
+        try:
+            compiled = subprocess.run(["openvaf", str(MODEL_SOURCE), "-o", str(osdi)],
+                                      capture_output=True, text=True)
+        except OSError as error:
+            raise BenchError(f"openvaf did not start: {error}") from None
         if compiled.returncode != 0 or not osdi.exists():
             raise BenchError("openvaf failed:\n" + compiled.stdout + compiled.stderr)
         channel = work / "channel_wiring.spice"

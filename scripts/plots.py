@@ -115,16 +115,22 @@ def read_table(path, columns):
     return {name: np.array(column) for name, column in zip(columns, zip(*rows))}
 
 
+def csv_rows(path, remedy):
+    """The rows of a CSV file and its # comment lines, or a failure that says how to make it."""
+    if not path.is_file():
+        fail(f"{path} is missing; {remedy}")
+    lines = path.read_text(errors="replace").splitlines()
+    comments = [line.lstrip("#").strip() for line in lines if line.startswith("#")]
+    rows = list(csv.reader(line for line in lines if line.strip() and not line.startswith("#")))
+    return rows, comments
+
+
 def read_csv(path, columns, optional=()):
     """A CSV with # comments, its columns as floats, with an optional leading corner column.
     An optional column may hold an empty cell (no point) or 'failed' (its run failed).
     Returns the columns, the failed rows as (corner, first value) and the first comment line."""
     path = Path(path)
-    if not path.is_file():
-        fail(f"{path} is missing; it must exist before the plots are drawn")
-    lines = path.read_text(errors="replace").splitlines()
-    comments = [line.lstrip("#").strip() for line in lines if line.startswith("#")]
-    reader = list(csv.reader(line for line in lines if line.strip() and not line.startswith("#")))
+    reader, comments = csv_rows(path, "it must exist before the plots are drawn")
     header = [name.strip() for name in reader[0]] if reader else []
     if header not in (columns, ["corner", *columns]):
         fail(f"{path} has columns {header or 'none'}, expected {columns}, with or without a leading corner")
@@ -161,11 +167,7 @@ def read_csv(path, columns, optional=()):
 def read_samples(path, corner):
     """Spike times of one corner from the sigma sample table."""
     path = Path(path)
-    if not path.is_file():
-        fail(f"{path} is missing; write it with python3 scripts/record.py samples")
-    lines = path.read_text(errors="replace").splitlines()
-    comments = [line.lstrip("#").strip() for line in lines if line.startswith("#")]
-    reader = list(csv.reader(line for line in lines if line.strip() and not line.startswith("#")))
+    reader, comments = csv_rows(path, "write it with python3 scripts/record.py samples")
     if not reader or reader[0] != SAMPLE_COLUMNS:
         fail(f"{path} has columns {reader[0] if reader else 'none'}, expected {SAMPLE_COLUMNS}")
     times = []

@@ -65,6 +65,19 @@ def test_non_finite_figure_fails():
         model_bench.read_figures("c_node_ff = nan\n", ["c_node_ff"])
 
 
+def test_failed_measure_is_an_error():
+    log = "t_080 = 2.3e-06\n meas tran t_042 when v(xdut.vint)=0.42 fall=1 failed!\nc_node_ff = 164\n"
+    assert model_bench.log_errors(log) == [" meas tran t_042 when v(xdut.vint)=0.42 fall=1 failed!"]
+
+
+def test_error_line_is_an_error():
+    assert len(model_bench.log_errors((CASES / "node_missing.log").read_text())) == 1
+
+
+def test_clean_log_has_no_errors():
+    assert model_bench.log_errors((CASES / "node.log").read_text()) == []
+
+
 # parameters in SI units
 def test_parameters_from_the_block_figures():
     parameters = model_bench.model_parameters(block_figures(), 1.8)

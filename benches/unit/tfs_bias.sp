@@ -1,6 +1,6 @@
 * tfs_bias unit bench
 .include ../../cells/tfs_bias.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies
 Vsupply vdd 0 {vdd}

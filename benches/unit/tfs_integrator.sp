@@ -1,6 +1,6 @@
 * tfs_integrator unit bench
 .include ../../cells/tfs_integrator.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * photodiode junction of about 40 fF at 0.65 V
 .param photodiode_area=38.4 photodiode_perimeter=24.8

@@ -170,6 +170,19 @@ module tfs_sequencer_tb;
     start = 1'b0;
   endtask
 
+  // pulse ack or a stray spike for a number of clocks
+  task automatic pulse_ack(input int clocks);
+    ack = 1'b1;
+    after_edges(clocks);
+    ack = 1'b0;
+  endtask
+
+  task automatic pulse_stray(input int clocks);
+    stray = 1'b1;
+    after_edges(clocks);
+    stray = 1'b0;
+  endtask
+
   // start a frame and check its wake-up
   task automatic start_frame();
     clear_times();
@@ -299,9 +312,7 @@ module tfs_sequencer_tb;
 
   task automatic early_and_late_ack();
     begin_case("early_and_late_ack");
-    ack = 1'b1;
-    after_edges(4);
-    ack = 1'b0;
+    pulse_ack(4);
     after_edges(4);
     check(busy_rises == 0, "ack in idle started a frame");
     check_outputs("idle after an ack", IDLE_OUT);
@@ -309,16 +320,12 @@ module tfs_sequencer_tb;
     channel.illuminate(7e-9);
     start_frame();
     after_edges(2);
-    ack = 1'b1;
-    after_edges(4);
-    ack = 1'b0;
+    pulse_ack(4);
     after_edges(HOLD_CYCLES);
     check_integrate();
 
     after_edges(10);
-    ack = 1'b1;
-    after_edges(4);
-    ack = 1'b0;
+    pulse_ack(4);
     after_edges(4);
     check_outputs("integrate after an early ack", INTEGRATE_OUT);
     expect_request(7e-9);
@@ -333,9 +340,7 @@ module tfs_sequencer_tb;
 
   task automatic spike_outside_integrate();
     begin_case("spike_outside_integrate");
-    stray = 1'b1;
-    after_edges(3);
-    stray = 1'b0;
+    pulse_stray(3);
     after_edges(4);
     check(busy_rises == 0, "spike in idle started a frame");
     check_outputs("idle after a spike", IDLE_OUT);
@@ -343,9 +348,7 @@ module tfs_sequencer_tb;
     channel.illuminate(12e-9);
     start_frame();
     after_edges(2);
-    stray = 1'b1;
-    after_edges(3);
-    stray = 1'b0;
+    pulse_stray(3);
     after_edges(HOLD_CYCLES);
     check(req_rises == 0, "spike in wake raised a request");
     check_integrate();
@@ -356,9 +359,7 @@ module tfs_sequencer_tb;
     acked = $realtime;
     after_edges(4);
     check_outputs("off", OFF_OUT);
-    stray = 1'b1;
-    after_edges(3);
-    stray = 1'b0;
+    pulse_stray(3);
     after_edges(4);
     check_outputs("off after a spike", OFF_OUT);
     check_time("en falling", en_fell, edge_after(acked) + 2 * PERIOD);

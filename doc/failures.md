@@ -95,4 +95,4 @@ A minimum-length low-threshold NMOS in the bias cell's enable inverter moved the
 
 ## Junction shunts added 5 pA to the node
 
-The channel model first disagreed with the transistors by 0.5% at 1 nA and 2.6% at 100 pA at typical, though it agreed to 0.09% at 10 nA (make model-sweep during design). A 400 us transistor run at typical with no light let the node droop by the equivalent of 5.4 pA, of which the photodiode's own reverse current was 0.73 pA. With `.options gmin=1e-15` the droop fell to 0.77 pA. ngspice's default 1 pS shunt across every junction had put about 4.6 pA on the node at 0.9 V, and the integrator block bench, which already set gmin to 1e-15, did not see it. The spike, dark and match benches, the node capacitance bench and the model's spike deck were given gmin = 1e-15, and a `signoff sim` at fast_hot then gave 2.75% at 100 nA (was 2.97%), 5.91% at 300 nA (was 6.15%) and 1.44% at 100 pA and 85 C (was 2.96%). In the make check of commit 5139ba9 the operating point of the spike, match and node benches at slow_cold then converged only through ngspice's transient fallback (16 of 30 match samples). Those benches set every latch in the wake-up state before they measure, so no figure was wrong, but the benches now use gmin = 1e-14, which leaves about 0.5 pA on the node. `signoff sim` of the spike bench and of four match samples at slow_cold then found a true operating point.
+The channel model first disagreed with the transistors by 0.5% at 1 nA and 2.6% at 100 pA at typical, though it agreed to 0.09% at 10 nA (make model-sweep during design). A 400 us run of the extracted channel at typical with no light (a scratch deck on the model bench's typical netlist) let the node droop by the equivalent of 5.4 pA, of which the photodiode's own reverse current was 0.73 pA. With `.options gmin=1e-15` the droop fell to 0.77 pA. ngspice's default 1 pS shunt across every junction had put about 4.6 pA on the node at 0.9 V, and the integrator block bench, which already set gmin to 1e-15, did not see it. The spike, dark and match benches, the node capacitance bench and the model's spike deck were given gmin = 1e-15, and a `signoff sim` at fast_hot then gave 2.75% at 100 nA (was 2.97%), 5.91% at 300 nA (was 6.15%) and 1.44% at 100 pA and 85 C (was 2.96%). In the make check of commit 5139ba9 the operating point of the spike, match and node benches at slow_cold then converged only through ngspice's transient fallback (16 of 30 match samples). Those benches set every latch in the wake-up state before they measure, so no figure was wrong, but the benches now use gmin = 1e-14, which leaves about 0.5 pA on the node. `signoff sim` of the spike bench and of four match samples at slow_cold then found a true operating point.

@@ -19,9 +19,9 @@ The untrimmed sigma at 1 nA is set by the comparator's trip level and by the cha
 
 The model bench runs at each corner in CI. It compiles model/tfs_channel.va with OpenVAF, runs the bias, integrator, preamplifier, output and node block benches on the netlists that signoff supplies for that corner, writes the model card, and then runs benches/model/spike.sp twice at 10 nA, once on the extracted channel and once on the model, with the same photodiode, references and drivers. The node bench measures the capacitance on the channel with the preamplifier biased and an ideal current in place of the photodiode, so the model's pd adds the photodiode's junction once. spike_error_pct is the magnitude of the difference of the two spike times.
 
-At 100 nA the model's spike time is 4 to 8 ns shorter than the transistors' over the corners (make model-sweep of commit 3731a30, doc/model_sweep.csv), so its error against 1 nA reads 0.5 to 1.0 points lower. Its output-stage lag is the block bench's figure on a 5 mV/ns ramp, while in the channel the preamplifier's output ramps more slowly. At 10 nA the difference is below 0.1% of the spike time, and at 1 nA and 100 pA the two agree within 0.3%.
+At 100 nA the model's spike time is 4 to 8 ns shorter than the transistors' over the corners (make model-sweep of commit f358c39, doc/model_sweep.csv), so its error against 1 nA reads 0.5 to 1.0 points lower. Its output-stage lag is the block bench's figure on a 5 mV/ns ramp, while in the channel the preamplifier's output ramps more slowly. At 10 nA the difference is below 0.1% of the spike time, and at 1 nA and 100 pA the two agree within 0.35% (0.33% at 100 pA, typical).
 
-The planted circuit fault sense_bars_half_length (signoff/blocks.toml) draws and netlists the CMFB's sense bars at half length. The preamplifier block bench then gives a gain of 4.7 at typical in place of 8.6 (3.90 to 5.63 over the corners in the .ci/run of commit ad611b5), which fails the project's preamp_gain row (at least 6), and the model would take that gain and a pole near 34 MHz.
+The planted circuit fault sense_bars_half_length (signoff/blocks.toml) draws and netlists the CMFB's sense bars at half length. The preamplifier block bench then gave a gain of 4.7 at typical in place of 8.6 (a `signoff sim` on a patched copy during design, and 3.90 to 5.63 over the corners in the .ci/run of commit ad611b5), which fails the project's preamp_gain row (at least 6), and the model would take that gain and a pole near 34 MHz.
 
 ## Sequencer
 
@@ -47,4 +47,4 @@ The crossing corners are ss at 1.62 V and 85 C, ff at 1.62 V and 85 C, ff at 1.9
 
 The spike and dark benches simulate one channel, once for each photocurrent, where they first simulated two or three channels together for the whole of the longest transient. In a `signoff sim` of the spike bench at fast_hot on the same netlist during design, the run went from about 230 s to 52 s, and the errors moved from 2.361% to 2.368% at 100 nA and from 4.735% to 4.736% at 300 nA. The 1 nA transient keeps its 10 ns step. A run at typical with 50 ns moved the 1 nA spike time by 0.03% (93.815 against 93.846 us) and saved 16 s of 82 s, which is not worth the loss. The ripple bench's transients end at 14 us rather than 16 us, 1 us after the latest spike at slow_cold.
 
-doc/run_times.md is taken from the .ci/run of commit ad611b5, which shared the machine with four cores of `make sigma`, so its run times are longer than on an idle machine. That whole .ci/run took 24 minutes. The model, logic and flow benches are commands, not ngspice decks, and do not appear in that table. The model bench took about 90 s a corner and the flow about 3 minutes in runs during design.
+doc/run_times.md is taken from the .ci/run of commit ad611b5, which shared the machine with four cores of `make sigma`, so its run times are longer than on an idle machine. That whole .ci/run took 24 minutes. The model, logic and flow benches are commands, not ngspice decks, and do not appear in that table. The model bench took about 90 s a corner in `signoff sim` runs at each corner during design, and the flow bench about 3 minutes with an empty HOME (make flow).
