@@ -32,7 +32,7 @@ areceiver req_d ack_d receiver
 xpixel en_in reset_in sense_in spike req_n vdd supply logic 0 bench_pixel iph={iph}
 
 .tran 5n 20u
-.save v(xpixel.reset) v(xpixel.en) v(req_n) v(spike) v(req) v(ack) v(busy) v(xpixel.xdut.vint) v(xpixel.pd)
+.save v(xpixel.reset) v(xpixel.en) v(req_n) v(spike) v(req) v(ack) v(busy) v(xpixel.xdut.xpixel.vint) v(xpixel.pd)
 
 * events of one frame
 .meas tran release when v(xpixel.reset)={vdd/2} fall=1
@@ -51,7 +51,7 @@ xpixel en_in reset_in sense_in spike req_n vdd supply logic 0 bench_pixel iph={i
 .meas tran t_spike_us param='(request-release)*1e6*in_order*idle'
 
 * node and photodiode floor after the spike
-.meas tran node_floor_v min v(xpixel.xdut.vint) from=2u to=19.9u
+.meas tran node_floor_v min v(xpixel.xdut.xpixel.vint) from=2u to=19.9u
 .meas tran pd_floor_v min v(xpixel.pd) from=2u to=19.9u
 
 .end

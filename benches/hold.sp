@@ -19,13 +19,13 @@ vsense sense_in 0 pulse(0 {vdd} 0.2u 1n 1n 1 2)
 xpixel en_in reset_in sense_in spike req_n vdd supply logic 0 bench_pixel iph=1n reset_volts={vthreshold+0.04} threshold_volts={vthreshold}
 
 .tran 10n 18u
-.save i(vsupply) v(req_n) v(xpixel.xdut.vint) v(xpixel.xdut.xoutput.second)
+.save i(vsupply) v(req_n) v(xpixel.xdut.xpixel.vint) v(xpixel.xdut.xpixel.xoutput.second)
 
 .meas tran request when v(req_n)={vdd/2} fall=1
 .meas tran supply_integrating avg i(vsupply) from=2.5u to=3.5u
 .meas tran supply_waiting avg i(vsupply) from=13u to=17.9u
-.meas tran node_end find v(xpixel.xdut.vint) at=17.9u
-.meas tran second_end find v(xpixel.xdut.xoutput.second) at=17.9u
+.meas tran node_end find v(xpixel.xdut.xpixel.vint) at=17.9u
+.meas tran second_end find v(xpixel.xdut.xpixel.xoutput.second) at=17.9u
 
 * extra supply current while the request waits, and the node's distance past the threshold
 * A request before 4 us or after 12 us voids the current figure.

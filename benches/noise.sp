@@ -29,10 +29,10 @@ xdut vdd 0 ibias vreset vthreshold pd 0 en reset sense spike req_n tfs_channel
 setplot const
 let gain = 0
 ac dec 20 1k 1g
-let gain[0] = abs(v(xdut.outp,xdut.outn)[0])
+let gain[0] = abs(v(xdut.xpixel.outp,xdut.xpixel.outn)[0])
 destroy $curplot
 alter vbalance ac = 0
-noise v(xdut.outp,xdut.outn) vbalance dec 20 1k 1g
+noise v(xdut.xpixel.outp,xdut.xpixel.outn) vbalance dec 20 1k 1g
 setplot noise2
 let vn_output_uvrms = onoise_total*1e6
 let vn_input_uvrms = vn_output_uvrms/gain

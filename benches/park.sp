@@ -29,12 +29,12 @@ xrequest req_n supply 0 bench_request
 xdut vdd 0 ibias vreset vthreshold pd 0 en reset sense spike req_n tfs_channel
 
 .tran 5n 14u
-.save v(req_n) v(spike) v(xdut.vint) v(vthreshold) v(xdut.outp) v(xdut.outn)
+.save v(req_n) v(spike) v(xdut.xpixel.vint) v(vthreshold) v(xdut.xpixel.outp) v(xdut.xpixel.outn)
 
 * the case is exercised only if the node is frozen above the old threshold and below the new one
-.meas tran node_parked find v(xdut.vint) at=10.9u
+.meas tran node_parked find v(xdut.xpixel.vint) at=10.9u
 .meas tran threshold_after find v(vthreshold) at=13.9u
-.meas tran decision_after find par('v(xdut.outp)-v(xdut.outn)') at=13.9u
+.meas tran decision_after find par('v(xdut.xpixel.outp)-v(xdut.xpixel.outn)') at=13.9u
 .meas tran request_lowest min v(req_n) from=10u to=14u
 .meas tran exercised param='(node_parked>vthreshold+0.02)*(node_parked<threshold_after-0.02)*(decision_after>0.05)'
 

@@ -30,18 +30,18 @@ xdut vdd 0 ibias vreset vthreshold pd 0 en reset sense spike req_n tfs_channel
 * 1e-15 the operating point fails at slow_cold, so 10 fS leaves about 0.5 pA.
 .options gmin=1e-14
 
-.save v(reset) v(xdut.vint) v(xdut.outp) v(xdut.outn) v(req_n)
+.save v(reset) v(xdut.xpixel.vint) v(xdut.xpixel.outp) v(xdut.xpixel.outn) v(req_n)
 
 .control
 tran 0.5n 4.5u
 meas tran release when v(reset)=half fall=1 from=1.5u
-meas tran t_088 when v(xdut.vint)=0.88 fall=1 from=1.5u
-meas tran t_080 when v(xdut.vint)=0.80 fall=1 from=1.5u
-meas tran t_042 when v(xdut.vint)=0.42 fall=1 from=1.5u
+meas tran t_088 when v(xdut.xpixel.vint)=0.88 fall=1 from=1.5u
+meas tran t_080 when v(xdut.xpixel.vint)=0.80 fall=1 from=1.5u
+meas tran t_042 when v(xdut.xpixel.vint)=0.42 fall=1 from=1.5u
 let before = release - 10n
-meas tran held find v(xdut.vint) at=before
-meas tran outp_held find v(xdut.outp) at=before
-meas tran outn_held find v(xdut.outn) at=before
+meas tran held find v(xdut.xpixel.vint) at=before
+meas tran outp_held find v(xdut.xpixel.outp) at=before
+meas tran outn_held find v(xdut.xpixel.outn) at=before
 
 * capacitance over the ramp, from 0.88 to 0.42 V
 let c_node_ff = 50n*(t_042 - t_088)/0.46*1e15
