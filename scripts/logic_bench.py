@@ -13,7 +13,7 @@ LOGIC = ROOT / "logic"
 # Icarus runs the self-checking bench as well as the reset test. It handles the bench's timing, its four-state
 # values make an unknown output fail a check, and it starts in a second where a Verilator build takes about 25 s.
 BENCHES = [
-    ("failures", "tfs_sequencer_tb", ["tfs_sequencer.sv", "tb/tfs_channel_model.sv", "tb/tfs_sequencer_tb.sv"]),
+    ("failures", "tfs_sequencer_tb", ["tfs_sequencer.sv", "tfs_channel_model.sv", "tb/tfs_sequencer_tb.sv"]),
     ("unknown_outputs", "tfs_sequencer_reset_tb", ["tfs_sequencer.sv", "tb/tfs_sequencer_reset_tb.sv"]),
 ]
 TOOLS = ["iverilog", "vvp"]
