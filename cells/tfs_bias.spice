@@ -10,6 +10,8 @@ Xenable_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.12
 * Every NMOS sink is built from identical self-cascode half units of 0.5 uA,
 * so the 2:3:1 ratios below hold without width effects. L=2 bottoms trade
 * matching for a light ibias line, which charges from the 1 uA alone at wake-up.
+* The drawn row has a dummy unit at each end with every terminal on vss.
+* LVS drops such dummies, and they are left out here.
 Xreference_bottom1 reference_middle1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xreference_top1 ibias ibias reference_middle1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xreference_bottom2 reference_middle2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -53,8 +55,6 @@ Xreference_shunt ibias en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as
 Xbias_sense bias_arrived pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * minimum clear, off while active
 Xbias_reset bias_arrived en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* wire estimate, removed when drawn
-cw_bias_arrived bias_arrived vss 2f
 
 * kick gate, NOR of arrived and en_b
 * L=0.5 logic, stacked pfets off in power-down
@@ -73,8 +73,6 @@ Xbias_pull pbias bias_kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 
 Xcascode_sense cascode_arrived pcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum clear, off while active
 Xcascode_reset cascode_arrived en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* wire estimate, removed when drawn
-cw_cascode_arrived cascode_arrived vss 2f
 
 * kick gate, NOR of arrived and en_b
 * L=0.5 logic, stacked pfets off in power-down
@@ -86,8 +84,5 @@ Xcascode_gate_n2 cascode_kick cascode_arrived vss vss sky130_fd_pr__nfet_01v8 w=
 * pcas pull-down
 * same size as on pbias
 Xcascode_pull pcas cascode_kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire estimate, removed when drawn
-cw_ibias ibias vss 5f
 
 .ends tfs_bias
