@@ -28,7 +28,9 @@ LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.mag,$(wildcard layout/tfs_*
 layout: $(LAYOUTS)
 
 # the pixel tile places the drawn blocks, and the macro the bias and the tile
+# The macro's script also writes build/layout/tfs_channel.gds and .lef.
 $(BUILD)/layout/tfs_pixel.mag: $(addprefix $(BUILD)/layout/,tfs_integrator.mag tfs_preamp.mag tfs_cmfb.mag tfs_output.mag)
+$(BUILD)/layout/tfs_channel.mag: $(addprefix $(BUILD)/layout/,tfs_bias.mag tfs_pixel.mag)
 
 $(BUILD)/layout/%.mag: layout/%.tcl
 	@echo "drawing $*"

@@ -106,30 +106,34 @@ proc local_bounds {cell} {
     return $b
 }
 
-# bus lanes, bottom up: name, width, shared across the row or local
+# bus lanes, bottom up: name, width, shared across the row or local, space
+# above. The preamplifier's outputs run between vss shields with wide gaps,
+# so each sees the same neighbours and they load each other little.
 set lanes {
-    vss        1.0 row
-    spike      0.4 local
-    en         0.4 local
-    reset      0.4 row
-    sense      0.4 row
-    vpark      0.4 row
-    shield     0.6 row
-    vthreshold 0.4 row
-    vreset     0.4 row
-    pcas       0.4 row
-    pcas_local 0.4 local
-    pbias      0.4 row
-    vdd        1.0 row
-    outp       0.4 local
-    outn       0.4 local
-    vcmfb      0.4 local
+    vss        1.0 row   0.4
+    spike      0.4 local 0.4
+    en         0.4 local 0.4
+    reset      0.4 row   0.4
+    sense      0.4 row   0.4
+    vpark      0.4 row   0.4
+    shield     0.6 row   0.4
+    vthreshold 0.4 row   0.4
+    vreset     0.4 row   0.4
+    pcas       0.4 row   0.4
+    pcas_local 0.4 local 0.4
+    pbias      0.4 row   0.4
+    vdd        1.0 row   0.4
+    shield_low 0.6 row   1.4
+    outp       0.4 local 1.6
+    outn       0.4 local 1.4
+    shield_top 0.6 row   0.4
+    vcmfb      0.4 local 0.4
 }
 set y 0.3
-foreach {name w span} $lanes {
+foreach {name w span space} $lanes {
     set lane($name) [expr {$y + $w / 2.0}]
     set lane_w($name) $w
-    set y [expr {$y + $w + 0.4}]
+    set y [expr {$y + $w + $space}]
 }
 set y0 [expr {$y + 0.8}]
 
@@ -169,7 +173,7 @@ foreach name {vss vthreshold pbias pcas pcas_local vdd} k {0 1 2 3 4 5} { set ch
 foreach inst {xintegrator xpreamp xcmfb xoutput} { puts "tfs_pixel: $inst at $bounds($inst)" }
 
 # paint the shared lanes edge to edge
-foreach {name w span} $lanes {
+foreach {name w span space} $lanes {
     if {$span eq "row"} {
         rect metal4 0 [expr {$lane($name) - $w / 2.0}] $width [expr {$lane($name) + $w / 2.0}]
     }
@@ -357,14 +361,19 @@ m4 $x $y $x $lane(top)
 
 # output stage
 puts "tfs_pixel: output stage"
-lassign [tap xoutput inn metal4 0.25] inn_x y
-m4 $inn_x $y $inn_x $lane(outn)
-lassign [tap xoutput inp metal4 -0.25] inp_x y
+# The output stage's climbs fill its metal3, so its inputs come down on
+# metal4 and cross the lanes on metal3.
 set jog [expr {$y0 - 0.6}]
-m4 $inp_x $y $inp_x $jog
-v3 $inp_x $jog
-m3 $inp_x $jog $inp_x $lane(outp)
-v3 $inp_x $lane(outp)
+lassign [tap xoutput inn metal4 0.25] inn_x y
+lassign [tap xoutput inp metal4 -0.25] inp_x y
+foreach {x name dx} [list $inp_x outp 0 $inn_x outn 0.9] {
+    set xm [expr {$x + $dx}]
+    m4 $x $y $x $jog $xm $jog
+    v3 $xm $jog
+    m3 $xm $jog $xm $lane($name)
+    v3 $xm $lane($name)
+}
+set inn_x [expr {$inn_x + 0.9}]
 lassign [track_spot xoutput pbias -2.0] x y
 stack $x $y metal2 metal4
 m4 $x $y $chan_b(pbias) $y
@@ -410,9 +419,8 @@ foreach x [list $chan_a(vdd) $chan_b(vdd)] {
     v3 $x $lane(vdd)
 }
 foreach x [list 0.6 [expr {$width - 0.6}]] {
-    v3 $x $lane(vss)
-    v3 $x $lane(shield)
-    m3 $x $lane(vss) $x $lane(shield)
+    foreach name {vss shield shield_low shield_top} { v3 $x $lane($name) }
+    m3 $x $lane(vss) $x $lane(shield_top)
 }
 
 # label the ports in the schematic's order
