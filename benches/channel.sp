@@ -28,18 +28,26 @@ adrive [en_d reset_d sense_d req_d busy_d ack_d] [en_in reset_in sense_in req bu
 areceiver req_d ack_d receiver
 .model receiver d_buffer(rise_delay=300n fall_delay=300n input_load=1e-12)
 
-* channel
-xpixel en_in reset_in sense_in spike req_n vdd supply logic 0 bench_pixel iph={iph}
+* channel with its references, drivers, photodiode and request row
+* The channel sits at the top level as xdut, so that its inner nets keep
+* the same probe names on the schematic and on the extracted macro.
+xreferences vreset vthreshold ibias 0 supply bench_references
+xdrive_en en_in en logic 0 bench_driver
+xdrive_reset reset_in reset logic 0 bench_driver
+xdrive_sense sense_in sense logic 0 bench_driver
+xphotodiode pd 0 bench_photodiode iph={iph}
+xrequest req_n supply 0 bench_request
+xdut vdd 0 ibias vreset vthreshold pd 0 en reset sense spike req_n tfs_channel
 
 .tran 5n 20u
-.save v(xpixel.reset) v(xpixel.en) v(req_n) v(spike) v(req) v(ack) v(busy) v(xpixel.xdut.xpixel.vint) v(xpixel.pd)
+.save v(reset) v(en) v(req_n) v(spike) v(req) v(ack) v(busy) v(xdut.xpixel.vint) v(pd)
 
 * events of one frame
-.meas tran release when v(xpixel.reset)={vdd/2} fall=1
+.meas tran release when v(reset)={vdd/2} fall=1
 .meas tran request when v(req_n)={vdd/2} fall=1
 .meas tran req_rise when v(req)={vdd/2} rise=1
 .meas tran ack_rise when v(ack)={vdd/2} rise=1
-.meas tran en_fall when v(xpixel.en)={vdd/2} fall=1
+.meas tran en_fall when v(en)={vdd/2} fall=1
 .meas tran spike_end find v(spike) at=19.9u
 .meas tran req_n_end find v(req_n) at=19.9u
 .meas tran busy_end find v(busy) at=19.9u
@@ -51,7 +59,7 @@ xpixel en_in reset_in sense_in spike req_n vdd supply logic 0 bench_pixel iph={i
 .meas tran t_spike_us param='(request-release)*1e6*in_order*idle'
 
 * node and photodiode floor after the spike
-.meas tran node_floor_v min v(xpixel.xdut.xpixel.vint) from=2u to=19.9u
-.meas tran pd_floor_v min v(xpixel.pd) from=2u to=19.9u
+.meas tran node_floor_v min v(xdut.xpixel.vint) from=2u to=19.9u
+.meas tran pd_floor_v min v(pd) from=2u to=19.9u
 
 .end

@@ -16,16 +16,22 @@ vsense sense_in 0 pulse(0 {vdd} 0.2u 1n 1n 1 2)
 * A reset level 40 mV above the threshold and 1 nA bring the crossing near
 * 8 us on a ramp of 5 mV/us, so the photodiode is parked within microvolts
 * of the threshold.
-xpixel en_in reset_in sense_in spike req_n vdd supply logic 0 bench_pixel iph=1n reset_volts={vthreshold+0.04} threshold_volts={vthreshold}
+xreferences vreset vthreshold ibias 0 supply bench_references reset_volts={vthreshold+0.04} threshold_volts={vthreshold}
+xdrive_en en_in en logic 0 bench_driver
+xdrive_reset reset_in reset logic 0 bench_driver
+xdrive_sense sense_in sense logic 0 bench_driver
+xphotodiode pd 0 bench_photodiode iph=1n
+xrequest req_n supply 0 bench_request
+xdut vdd 0 ibias vreset vthreshold pd 0 en reset sense spike req_n tfs_channel
 
 .tran 10n 18u
-.save i(vsupply) v(req_n) v(xpixel.xdut.xpixel.vint) v(xpixel.xdut.xpixel.xoutput.second)
+.save i(vsupply) v(req_n) v(xdut.xpixel.vint) v(xdut.xpixel.xoutput.second)
 
 .meas tran request when v(req_n)={vdd/2} fall=1
 .meas tran supply_integrating avg i(vsupply) from=2.5u to=3.5u
 .meas tran supply_waiting avg i(vsupply) from=13u to=17.9u
-.meas tran node_end find v(xpixel.xdut.xpixel.vint) at=17.9u
-.meas tran second_end find v(xpixel.xdut.xpixel.xoutput.second) at=17.9u
+.meas tran node_end find v(xdut.xpixel.vint) at=17.9u
+.meas tran second_end find v(xdut.xpixel.xoutput.second) at=17.9u
 
 * extra supply current while the request waits, and the node's distance past the threshold
 * A request before 4 us or after 12 us voids the current figure.

@@ -5,18 +5,18 @@
 vsupply vdd 0 {vdd}
 idraw vdd 0 pwl(0 {integrating} {request} {integrating} {request+10n} {waiting})
 
-* node and second stage inside the channel
+* node and second stage inside the channel's pixel
 .subckt fake_output ground
 vsecond second ground 0.01
 .ends
-.subckt fake_channel ground node=0.4
+.subckt fake_pixel ground node=0.4
 vnode vint ground {node}
 xoutput ground fake_output
 .ends
-.subckt fake_pixel ground node=0.4
-xdut ground fake_channel node={node}
+.subckt fake_channel ground node=0.4
+xpixel ground fake_pixel node={node}
 .ends
-xpixel 0 fake_pixel node={node}
+xdut 0 fake_channel node={node}
 
 vrequest req_n 0 pwl(0 1.8 {request} 1.8 {request+1n} 0)
 

@@ -1,11 +1,14 @@
 * park bench stimulus: frozen node, threshold step and request at set levels
 .param vdd=1.8 vthreshold=0.4 node=0.5 step=0.2 decision=0.3 dip=1.8
 
-* channel nodes
-.subckt fake_channel ground node=0.5 decision=0.3
+* nodes of the channel's pixel
+.subckt fake_pixel ground node=0.5 decision=0.3
 vnode vint ground {node}
 voutp outp ground {0.4 + decision/2}
 voutn outn ground {0.4 - decision/2}
+.ends
+.subckt fake_channel ground node=0.5 decision=0.3
+xpixel ground fake_pixel node={node} decision={decision}
 .ends
 
 xdut 0 fake_channel node={node} decision={decision}
