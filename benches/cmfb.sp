@@ -27,9 +27,9 @@ vnode node 0 {vthreshold}
 
 * blocks under test, loaded by the output stage and the request row
 xbias vdd 0 ibias en pbias pcas tfs_bias
-xpreamp vdd 0 threshold node outp outn preamp_gate pbias pcas en reset_line tfs_preamp
-xcmfb vdd 0 outp outn threshold cmfb_drive pbias pcas en tfs_cmfb
-xoutput vdd 0 outp outn pbias pcas en reset sense spike req_n tfs_output
+xpreamp vdd 0 threshold node outp outn preamp_gate pbias pcas_local en reset_line tfs_preamp
+xcmfb vdd 0 outp outn threshold cmfb_drive pbias pcas_local en tfs_cmfb
+xoutput vdd 0 outp outn pbias pcas pcas_local en reset sense spike req_n tfs_output
 xrequest req_n supply 0 bench_request
 
 * loop probe at vcmfb

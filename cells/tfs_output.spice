@@ -1,5 +1,5 @@
 * tfs_output decision and request
-.subckt tfs_output vdd vss inp inn pbias pcas en reset sense spike req_n
+.subckt tfs_output vdd vss inp inn pbias pcas pcas_local en reset sense spike req_n
 
 * local inverters
 * L=0.5 on the device that is off in power-down
@@ -8,6 +8,19 @@ xen_n_down en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145
 xreset_n_up reset_n reset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreset_n_down reset_n reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* cascode gate switch
+* The pixel's preamplifier, CMFB and output stage take their cascode gates from
+* pcas_local. With en low it sits at vdd, which cuts every tail of the pixel
+* while the row's shared bias runs on.
+* The nfet passes pcas (0.2 V at slow_cold to 0.7 V at fast_hot), the pfet
+* speeds pcas_local's fall from vdd at wake-up. At W=1 pcas_local settles with
+* pcas after en at slow_cold. L=0.5 as the other gates that are off in
+* power-down.
+xpcas_pass_n pcas_local en pcas vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcas_pass_p pcas_local en_n pcas vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hvt at the bias clamps' size, under 1 pA into the bias line at fast_hot
+xpcas_pull_up pcas_local en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * tail current source, 4 uA
 * Four unit copies rather than one W=8 device, because narrow-width effects
 * make a single W=8 source carry about 2.6 uA.
@@ -15,10 +28,10 @@ xtail_source_1 tail_cascode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.5
 xtail_source_2 tail_cascode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail_source_3 tail_cascode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail_source_4 tail_cascode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail_cascode_1 tail pcas tail_cascode vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail_cascode_2 tail pcas tail_cascode vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail_cascode_3 tail pcas tail_cascode vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail_cascode_4 tail pcas tail_cascode vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_cascode_1 tail pcas_local tail_cascode vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_cascode_2 tail pcas_local tail_cascode vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_cascode_3 tail pcas_local tail_cascode vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_cascode_4 tail pcas_local tail_cascode vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
 * The wells sit on vdd, not on the tail. The body effect then lifts the tail
@@ -47,7 +60,7 @@ xswing_limit tail tail first vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1
 xgain second first vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * one bias unit as load
 xload_source load_cascode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_cascode second pcas load_cascode vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_cascode second pcas_local load_cascode vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * power-down clamps
 * second is held high, which reads as decision 0
@@ -94,7 +107,10 @@ xspike_down spike spike_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=
 * request gate
 * request = spike and not reset, and spike is already gated by en
 * W=3 pull-ups charge the request driver gate quickly
-xrequest_spike request_stack spike_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* hvt on the spike side, because a pixel powered down while the row's shared
+* reset is low has only this device off between vdd and vss. A standard
+* device leaked 56 nA there at fast_hot, and L=0.5 added 0.6 ns of lag.
+xrequest_spike request_stack spike_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrequest_reset request reset request_stack vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrequest_clear_spike request spike_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrequest_clear_reset request reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

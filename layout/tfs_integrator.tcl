@@ -32,7 +32,8 @@ set en [expr {$yn + 0.95}]
 set ep [expr {$yp + 1.31}]
 set yk 7.0
 set ek [expr {$yk + 0.95}]
-set t_reset 2.2; set t_sense_on 2.8; set t_sense_b 3.4; set t_reset_b 4.0
+set t_reset_on 2.2; set t_hold 2.2; set t_sense_on 2.8; set t_sense_b 3.4
+set t_reset_b 4.0; set t_enable 4.6
 set joint 3.1
 
 set P {nf 1 guard 1 topc 0 botc 1 viagt 100}
@@ -74,7 +75,7 @@ hl $en [expr {$xs + 0.28}] [expr {$xpd + 0.15}]
 
 # run the gates to their tracks, pfets down and nfets up
 vl $xr [expr {$t_reset_b - 0.18}] [expr {$yp + 0.895}]
-vl $xr [expr {$yn + 1.9}] [expr {$t_reset + 0.18}]
+vl $xr [expr {$yn + 1.9}] [expr {$t_reset_on + 0.18}]
 vl $xs [expr {$t_sense_b - 0.18}] [expr {$yp + 0.895}]
 vl $xs [expr {$yn + 1.32}] [expr {$t_sense_on + 0.18}]
 
@@ -101,25 +102,30 @@ v1 $rl $ym
 v2 $rl $ym
 
 # place the logic columns
-# Each column is a pfet over an nfet on one gate line. Sides: s is a source
-# into the ring, d a stub out to the gap line, - a stub to the neighbour.
+# Each column is a pfet over an nfet on one gate line, with the nfet's width
+# last. Sides: s is a source into the ring, d a stub out to the gap line, - a
+# stub to the neighbour.
 puts "tfs_integrator: logic"
 set x0 [expr {$xs + 4.0}]
 set pitch 2.6
 set columns {
-    reset_inverter_p  reset_inverter_n  s d  s d
-    hold_reset_p      hold_reset_n      s d  s -
-    hold_spike_p      hold_spike_n      - s  - d
-    sense_gate_p2     sense_gate_n2     s d  s -
-    sense_gate_p1     sense_gate_n1     - s  - d
-    sense_inverter_p  sense_inverter_n  s d  s d
-    park_inverter_p   park_inverter_n   s d  s d
+    reset_inverter_p  reset_inverter_n  s d  s d  0.42
+    reset_gate_p1     reset_gate_n1     s d  s -  1
+    reset_gate_p2     reset_gate_n2     - s  - d  1
+    reset_driver_p    reset_driver_n    s d  s d  0.42
+    hold_reset_p      hold_reset_n      s d  s -  0.42
+    hold_spike_p      hold_spike_n      - s  - d  0.42
+    sense_gate_p2     sense_gate_n2     s d  s -  0.42
+    sense_gate_p1     sense_gate_n1     - s  - -  0.42
+    sense_gate_p3     sense_gate_n3     s d  - d  0.42
+    sense_inverter_p  sense_inverter_n  s d  s d  0.42
+    park_inverter_p   park_inverter_n   s d  s d  0.42
 }
 set i 0
-foreach {pname nname pl pr nl nr} $columns {
+foreach {pname nname pl pr nl nr wn} $columns {
     set cx [expr {$x0 + $pitch * $i}]
     place $pname sky130_fd_pr__pfet_01v8 $cx [pfet_y 0.84] [concat w 0.84 l 0.5 $P]
-    place $nname sky130_fd_pr__nfet_01v8 $cx [nfet_y 0.42] [concat w 0.42 l 0.5 $N]
+    place $nname sky130_fd_pr__nfet_01v8 $cx [nfet_y $wn] [concat w $wn l 0.5 $N]
     # wire sources into the rings, other sides out to the gaps
     foreach {side sign} [list $pl -1 $pr 1] {
         set x [expr {$cx + $sign * 0.395}]
@@ -138,34 +144,43 @@ foreach {pname nname pl pr nl nr} $columns {
         }
     }
     # join the two gates
-    vl $cx [expr {$yn + 1.32}] [expr {$yp + 0.895}]
+    vl $cx [expr {$yn + $wn + 0.9}] [expr {$yp + 0.895}]
     incr i
 }
 proc col {i} { return [expr {$::x0 + $::pitch * ($i - 1)}] }
 proc gap {i} { return [expr {$::x0 + $::pitch * ($i - 0.5)}] }
 
 # paint the vdd well and the rails
-rect nwell [expr {[col 1] - 1.23}] $yp [expr {[col 7] + 1.23}] [expr {$yp + 2.68}]
-rect metal1 [expr {[col 1] - 1.1}] [expr {$yp + 2.3}] [expr {[gap 7] + 0.3}] [expr {$yp + 2.8}]
-rect metal1 [expr {$rl - 0.115}] [expr {$yn - 0.32}] [expr {[gap 7] + 0.3}] [expr {$yn + 0.38}]
+set last [expr {[llength $columns] / 7}]
+rect nwell [expr {[col 1] - 1.23}] $yp [expr {[col $last] + 1.23}] [expr {$yp + 2.68}]
+rect metal1 [expr {[col 1] - 1.1}] [expr {$yp + 2.3}] [expr {[gap $last] + 0.3}] [expr {$yp + 2.8}]
+rect metal1 [expr {$rl - 0.115}] [expr {$yn - 0.32}] [expr {[gap $last] + 0.3}] [expr {$yn + 0.38}]
 
-# run the gap lines (reset_b, hold_n, sense_b, sense_on, park_on)
+# run the gap lines (released, reset_on, reset_b, hold_n, sense_b,
+# sense_on, park_on)
 vl [gap 1] [expr {$en - 0.15}] [expr {$ep + 0.15}]
-vl [gap 2] [expr {$t_reset - 0.18}] [expr {$ep + 0.15}]
-vl [gap 3] [expr {$en - 0.15}] [expr {$t_reset + 0.18}]
-vl [gap 4] [expr {$t_sense_b - 0.18}] [expr {$ep + 0.15}]
-vl [gap 5] [expr {$en - 0.15}] [expr {$t_sense_b + 0.18}]
-vl [gap 6] [expr {$en - 0.15}] [expr {$ep + 0.15}]
-vl [gap 7] [expr {$en - 0.15}] [expr {$ep + 0.15}]
+vl [gap 2] [expr {$t_reset_on - 0.18}] [expr {$ep + 0.15}]
+vl [gap 3] [expr {$en - 0.15}] [expr {$t_reset_on + 0.18}]
+vl [gap 4] [expr {$en - 0.15}] [expr {$ep + 0.15}]
+vl [gap 5] [expr {$t_hold - 0.18}] [expr {$ep + 0.15}]
+vl [gap 6] [expr {$en - 0.15}] [expr {$t_hold + 0.18}]
+vl [gap 7] [expr {$t_sense_b - 0.18}] [expr {$ep + 0.15}]
+vl [gap 9] [expr {$en - 0.15}] [expr {$ep + 0.15}]
+vl [gap 10] [expr {$en - 0.15}] [expr {$ep + 0.15}]
+vl [gap 11] [expr {$en - 0.15}] [expr {$ep + 0.15}]
 hl $joint [expr {[gap 1] - 0.15}] [expr {[col 2] + 0.15}]
-hl $joint [expr {[gap 6] - 0.15}] [expr {[col 7] + 0.15}]
+hl $joint [expr {[gap 4] - 0.15}] [expr {[col 5] + 0.15}]
+hl $joint [expr {[gap 10] - 0.15}] [expr {[col 11] + 0.15}]
 
-# route the node gates, and hold_n within the logic
-track $t_reset [list $xr [col 1]]
-track $t_reset [list [gap 2] [gap 3] [col 4]]
-track $t_sense_on [list $xs [gap 6]]
-track $t_sense_b [list $xs [gap 4] [gap 5] [col 6]]
-track $t_reset_b [list $xr [gap 1]]
+# route the node gates and the logic
+# The reset chain takes the first columns, next to the switches, so that the
+# wires that time the switch halves stay short.
+track $t_reset_on [list $xr [gap 2] [gap 3] [col 4]]
+track $t_hold [list [gap 5] [gap 6] [col 7]]
+track $t_sense_on [list $xs [gap 10]]
+track $t_sense_b [list $xs [gap 7] [gap 9] [col 10]]
+track $t_reset_b [list $xr [gap 4]]
+track $t_enable [list [col 3] [col 9]]
 
 # place the park switch above the vdd rail
 puts "tfs_integrator: park switch"
@@ -185,9 +200,20 @@ v1 $xpd $ek
 v1 [expr {$xu - 2.145}] $ek
 rect metal2 $xpd [expr {$ek - 0.15}] [expr {$xu - 2.145}] [expr {$ek + 0.15}]
 # bring park_on up over the vdd rail
-v1 [gap 7] $ep
-rect metal2 [expr {[gap 7] - 0.15}] $ep [expr {[gap 7] + 0.15}] $gk
-track $gk [list $xu $xl [gap 7]]
+v1 [gap 11] $ep
+rect metal2 [expr {[gap 11] - 0.15}] $ep [expr {[gap 11] + 0.15}] $gk
+track $gk [list $xu $xl [gap 11]]
+
+# bring en up over the vdd rail to a patch of its own
+# The patch is kept 0.4 um clear of metal2 and metal3, so that a via stack
+# can land on it from above.
+set xe [col 9]
+set ye [expr {$yp + 3.25}]
+rect metal2 [expr {$xe - 0.15}] $t_enable [expr {$xe + 0.15}] $ye
+v1 $xe $ye
+rect metal1 $xe [expr {$ye - 0.15}] [expr {$xe + 0.9}] [expr {$ye + 0.15}]
+set en_patch [list [expr {$xe + 0.7}] [expr {$ye - 0.25}] [expr {$xe + 1.2}] [expr {$ye + 0.25}]]
+rect metal1 {*}$en_patch
 
 # label the ports in the schematic's order
 pin vdd    metal1 1 [expr {[col 7] - 0.5}] [expr {$yp + 2.4}] [expr {[col 7] + 0.5}] [expr {$yp + 2.7}]
@@ -195,10 +221,11 @@ pin vss    metal1 2 [expr {[col 7] - 0.5}] [expr {$yn - 0.2}] [expr {[col 7] + 0
 pin vreset metal1 3 [expr {$xvreset - 0.15}] 2.9 [expr {$xvreset + 0.15}] 3.3
 pin pd     metal1 4 [expr {$xpd - 0.15}] 2.9 [expr {$xpd + 0.15}] 3.3
 pin vpark  metal1 5 [expr {$xl + 2.5}] [expr {$ek - 0.15}] [expr {$xl + 2.9}] [expr {$ek + 0.15}]
-pin reset  metal1 6 [expr {[col 1] - 0.15}] 2.9 [expr {[col 1] + 0.15}] 3.3
-pin sense  metal1 7 [expr {[col 5] - 0.15}] 2.9 [expr {[col 5] + 0.15}] 3.3
-pin spike  metal1 8 [expr {[col 3] - 0.15}] 2.9 [expr {[col 3] + 0.15}] 3.3
-pin vint   metal1 9 [expr {$xvint - 0.15}] 2.9 [expr {$xvint + 0.15}] 3.3
+pin en     metal1 6 {*}$en_patch
+pin reset  metal1 7 [expr {[col 1] - 0.15}] 2.9 [expr {[col 1] + 0.15}] 3.3
+pin sense  metal1 8 [expr {[col 8] - 0.15}] 2.9 [expr {[col 8] + 0.15}] 3.3
+pin spike  metal1 9 [expr {[col 6] - 0.15}] 2.9 [expr {[col 6] + 0.15}] 3.3
+pin vint   metal1 10 [expr {$xvint - 0.15}] 2.9 [expr {$xvint + 0.15}] 3.3
 
 # check and write
 select top cell

@@ -20,9 +20,8 @@ set ::split(p) 0.3
 set ::split(n) 0.4
 
 # place one row left to right, recording each pin as x, net, side, start
-proc row {tier kind y0 devices} {
+proc row {tier kind y0 devices {x 0.0}} {
     set rail [expr {$kind eq "p" ? "vdd" : "vss"}]
-    set x 0.0
     set previous $rail
     set first 1
     set wmax 0.0
@@ -118,18 +117,20 @@ proc row {tier kind y0 devices} {
 
 # list the rows: name, device, W, L, gate, left strip, right strip
 set pmos_a {
-    tail_source_1  pfet_01v8     2 2    pbias vdd          tail_cascode
-    tail_cascode_1 pfet_01v8     2 0.5  pcas  tail_cascode tail
-    tail_cascode_2 pfet_01v8     2 0.5  pcas  tail         tail_cascode
-    tail_source_2  pfet_01v8     2 2    pbias tail_cascode vdd
-    pair_plus      pfet_01v8_lvt 6 0.5  inp   mirror       tail
-    pair_minus     pfet_01v8_lvt 6 0.5  inn   tail         first
-    tail_source_3  pfet_01v8     2 2    pbias vdd          tail_cascode
-    tail_cascode_3 pfet_01v8     2 0.5  pcas  tail_cascode tail
-    tail_cascode_4 pfet_01v8     2 0.5  pcas  tail         tail_cascode
-    tail_source_4  pfet_01v8     2 2    pbias tail_cascode vdd
-    load_source    pfet_01v8     2 2    pbias vdd          load_cascode
-    load_cascode   pfet_01v8     2 0.5  pcas  load_cascode second
+    tail_source_1  pfet_01v8     2 2    pbias       vdd          tail_cascode
+    tail_cascode_1 pfet_01v8     2 0.5  pcas_local  tail_cascode tail
+    tail_cascode_2 pfet_01v8     2 0.5  pcas_local  tail         tail_cascode
+    tail_source_2  pfet_01v8     2 2    pbias       tail_cascode vdd
+    pair_plus      pfet_01v8_lvt 6 0.5  inp         mirror       tail
+    pair_minus     pfet_01v8_lvt 6 0.5  inn         tail         first
+    tail_source_3  pfet_01v8     2 2    pbias       vdd          tail_cascode
+    tail_cascode_3 pfet_01v8     2 0.5  pcas_local  tail_cascode tail
+    tail_cascode_4 pfet_01v8     2 0.5  pcas_local  tail         tail_cascode
+    tail_source_4  pfet_01v8     2 2    pbias       tail_cascode vdd
+    load_source    pfet_01v8     2 2    pbias       vdd          load_cascode
+    load_cascode   pfet_01v8     2 0.5  pcas_local  load_cascode second
+    pcas_pull_up   pfet_01v8_hvt 1 0.5  en          vdd          pcas_local
+    pcas_pass_p    pfet_01v8     1 0.5  en_n_switch pcas_local   pcas
 }
 set nmos_a {
     clamp_mirror   nfet_01v8     0.42 0.15 en_n   vss    mirror
@@ -139,6 +140,9 @@ set nmos_a {
     clamp_tail     nfet_01v8     0.42 0.15 en_n   tail   vss
     clamp_first    nfet_01v8     0.42 0.15 en_n   vss    first
     gain           nfet_01v8_lvt 2    1    first  vss    second
+}
+set nmos_a_switch {
+    pcas_pass_n    nfet_01v8     1    0.5  en     pcas   pcas_local
 }
 set pmos_b {
     clamp_second     pfet_01v8_hvt 1   0.5  en       second         vdd
@@ -154,7 +158,7 @@ set pmos_b {
     clear_sense      pfet_01v8     1   0.15 sense    clear_stack    clear_join
     release_spike    pfet_01v8     1   0.15 spike    clear_join     spike_n
     spike_up         pfet_01v8     3   0.5  spike_n  spike          vdd
-    request_spike    pfet_01v8     3   0.15 spike_n  vdd            request_stack
+    request_spike    pfet_01v8_hvt 3   0.15 spike_n  vdd            request_stack
     request_reset    pfet_01v8     3   0.15 reset    request_stack  request
 }
 set nmos_b {
@@ -199,6 +203,8 @@ array set yt [list a $yt_a b $yt_b]
 row b n $yn_b $nmos_b
 row b p $yp_b $pmos_b
 row a n $yn_a $nmos_a
+# the pcas switch sits apart at the right end
+row a n $yn_a $nmos_a_switch 35.8
 row a p $yp_a $pmos_a
 set right [expr {max($width(an), $width(ap), $width(bn), $width(bp))}]
 
@@ -263,6 +269,16 @@ proc level {tier k} {
 set cross_en_n 20.0
 set cross_second 21.0
 
+# en and en_n reach the pcas switch on metal2 under the analog NMOS row, and
+# take the analog channel's free right ends, away from the level of second.
+# The switch's en_n pin is listed as en_n_switch, so that its short piece of
+# track stays apart from the long en_n track.
+set climb_en 2.9
+set under_en [expr {$yn_a + 0.6}]
+set cross_en 41.5
+set under_en_n [expr {$yn_a + 1.5}]
+set cross_en_n_switch 44.2
+
 # wire the analog channel
 net_track a en_n [level a 1] $cross_en_n
 net_track a first [level a 2]
@@ -273,7 +289,10 @@ net_track a second [level a 3] $cross_second
 net_track a tail [level a 4]
 net_track a tail_cascode [level a 5]
 net_track a pbias [level a 6]
-net_track a pcas [level a 7]
+net_track a pcas [level a 5] 37.0
+net_track a en [level a 6] $cross_en
+net_track a en_n_switch [level a 1] $cross_en_n_switch
+net_track a pcas_local [level a 7] [expr {$right + 0.3}]
 
 # wire the logic channel
 net_track b request [level b 1]
@@ -300,6 +319,31 @@ foreach {net x} [list en_n $cross_en_n second $cross_second] {
     vl3 $x $yb $ya
 }
 
+# lead en up to the pcas switch
+v2 $climb_en [level b 2]
+vl3 $climb_en [level b 2] $under_en
+v2 $climb_en $under_en
+rect metal2 [expr {$climb_en - 0.21}] [expr {$under_en - 0.21}] [expr {$cross_en + 0.21}] [expr {$under_en + 0.21}]
+v2 $cross_en $under_en
+vl3 $cross_en $under_en [level a 6]
+v2 $cross_en [level a 6]
+
+# lead en_n from its crossing to the pcas switch
+v2 $cross_en_n $under_en_n
+rect metal2 [expr {$cross_en_n - 0.21}] [expr {$under_en_n - 0.21}] [expr {$cross_en_n_switch + 0.21}] [expr {$under_en_n + 0.21}]
+v2 $cross_en_n_switch $under_en_n
+vl3 $cross_en_n_switch $under_en_n [level a 1]
+v2 $cross_en_n_switch [level a 1]
+
+# bring pcas_local out to a patch of its own
+# The patch is kept 0.4 um clear of metal2 and metal3, so that a via stack
+# can land on it from above.
+set x_patch [expr {$right + 0.3}]
+v1 $x_patch [level a 7]
+hl [level a 7] $x_patch [expr {$x_patch + 1.0}]
+set pcas_local_patch [list [expr {$x_patch + 0.8}] [expr {[level a 7] - 0.25}] [expr {$x_patch + 1.3}] [expr {[level a 7] + 0.25}]]
+rect metal1 {*}$pcas_local_patch
+
 # report any net with pins in a channel but no track
 foreach tier {a b} {
     set seen {}
@@ -318,7 +362,7 @@ lassign [lrange $devices(bn) end-4 end] name cx half w l
 rect metal1 [expr {$cx - 0.625}] [expr {$yn_b + $w + 0.9}] [expr {$cx + 0.625}] [expr {$yn_b + $w + 1.13}]
 rect metal1 [expr {$cx - 0.18}] [expr {$yn_b + 0.9}] [expr {$cx + 0.18}] [expr {$yn_b + 2.5}]
 foreach y {1.2 1.7 2.2} { v1 $cx [expr {$yn_b + $y}] }
-set strap_right [expr {$right + 1.5}]
+set strap_right 41.2
 rect metal2 [expr {$cx - 0.3}] [expr {$yn_b + 0.9}] $strap_right [expr {$yn_b + 2.5}]
 
 # label the ports in the schematic's order
@@ -331,12 +375,13 @@ pin vss metal1 2 0.0 [expr {$yn_b - 0.3}] 1.0 [expr {$yn_b + 0.38}]
 on_track inp 3 a 3 14.85
 on_track inn 4 a 3 17.55
 on_track pbias 5 a 6 12.0
-on_track pcas 6 a 7 12.0
-on_track en 7 b 2 4.0
-on_track reset 8 b 4 15.0
-on_track sense 9 b 10 27.0
-on_track spike 10 b 2 24.0
-pin req_n metal2 11 [expr {$strap_right - 1.0}] [expr {$yn_b + 0.9}] $strap_right [expr {$yn_b + 2.5}]
+on_track pcas 6 a 5 37.0
+pin pcas_local metal1 7 {*}$pcas_local_patch
+on_track en 8 b 2 4.0
+on_track reset 9 b 4 15.0
+on_track sense 10 b 10 27.0
+on_track spike 11 b 2 24.0
+pin req_n metal2 12 [expr {$strap_right - 1.0}] [expr {$yn_b + 0.9}] $strap_right [expr {$yn_b + 2.5}]
 
 # check and write
 select top cell

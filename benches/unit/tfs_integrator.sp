@@ -22,26 +22,26 @@ Xreset_buffer reset_in 0 0 logic logic reset_pulse sky130_fd_sc_hd__buf_2
 * reset switch resistance at 0.9 V
 Vron_reset_level ron_reset_level 0 {vreset}
 Rron_reset_source ron_reset_level ron_reset_vreset 1k
-Xron_reset vdd 0 ron_reset_vreset ron_reset_pd 0 high low low ron_reset_vint tfs_integrator
+Xron_reset vdd 0 ron_reset_vreset ron_reset_pd 0 high high low low ron_reset_vint tfs_integrator
 Iron_reset ron_reset_vint 0 1u
 
 * reset switch resistance at 0.4 V
 Vron_low_level ron_low_level 0 {vthreshold}
 Rron_low_source ron_low_level ron_low_vreset 1k
-Xron_low vdd 0 ron_low_vreset ron_low_pd 0 high low low ron_low_vint tfs_integrator
+Xron_low vdd 0 ron_low_vreset ron_low_pd 0 high high low low ron_low_vint tfs_integrator
 Iron_low ron_low_vint 0 1u
 
 * sense switch resistance at 0.9 V
 Vron_sense_level ron_sense_level 0 {vreset}
 Rron_sense_source ron_sense_level ron_sense_vreset 1k
 Vron_sense_pd ron_sense_pd 0 {vreset}
-Xron_sense vdd 0 ron_sense_vreset ron_sense_pd 0 low high low ron_sense_vint tfs_integrator
+Xron_sense vdd 0 ron_sense_vreset ron_sense_pd 0 high low high low ron_sense_vint tfs_integrator
 Iron_sense ron_sense_vint 0 1u
 
 * reset level under 100 nA
 Vsag_level sag_level 0 {vreset}
 Rsag_source sag_level sag_vreset 1k
-Xsag vdd 0 sag_vreset sag_pd 0 high high low sag_vint tfs_integrator
+Xsag vdd 0 sag_vreset sag_pd 0 high high high low sag_vint tfs_integrator
 Isag_photo sag_pd 0 100n
 Xsag_junction 0 sag_pd sky130_fd_pr__diode_pw2nd_05v5 area={photodiode_area} perim={photodiode_perimeter}
 
@@ -50,20 +50,20 @@ Xsag_junction 0 sag_pd sky130_fd_pr__diode_pw2nd_05v5 area={photodiode_area} per
 * own reverse current counts as photocurrent.
 Vleak_level leak_level 0 {vreset}
 Rleak_source leak_level leak_vreset 1k
-Xleak vdd 0 leak_vreset leak_pd 0 low high low leak_vint tfs_integrator
+Xleak vdd 0 leak_vreset leak_pd 0 high low high low leak_vint tfs_integrator
 Vleak_node leak_vint 0 {vreset}
 
 * ramp at 10 nA
 Vramp_level ramp_level 0 {vreset}
 Rramp_source ramp_level ramp_vreset 1k
-Xramp vdd 0 ramp_vreset ramp_pd 0 reset_pulse high low ramp_vint tfs_integrator
+Xramp vdd 0 ramp_vreset ramp_pd 0 high reset_pulse high low ramp_vint tfs_integrator
 Iramp_photo ramp_pd 0 10n
 Xramp_junction 0 ramp_pd sky130_fd_pr__diode_pw2nd_05v5 area={photodiode_area} perim={photodiode_perimeter}
 
 * reset release without photocurrent
 Vdark_level dark_level 0 {vreset}
 Rdark_source dark_level dark_vreset 1k
-Xdark vdd 0 dark_vreset dark_pd 0 reset_pulse high low dark_vint tfs_integrator
+Xdark vdd 0 dark_vreset dark_pd 0 high reset_pulse high low dark_vint tfs_integrator
 Xdark_junction 0 dark_pd sky130_fd_pr__diode_pw2nd_05v5 area={photodiode_area} perim={photodiode_perimeter}
 
 * junction shunts of 1 pS would swamp picoampere leakage

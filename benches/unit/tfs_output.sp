@@ -31,6 +31,8 @@ ireference vdd_bias ibias 1u
 xbias vdd_bias 0 ibias en pbias pcas tfs_bias
 cpbias_load pbias vdd_bias 0.3p
 cpcas_load pcas vdd_bias 0.3p
+* the preamplifier's and CMFB's eight cascode gates, switched with this stage's own
+cpcas_local_load pcas_local vdd_cell 0.1p
 
 * preamplifier outputs
 * Each side moves by half the difference around the threshold level.
@@ -51,7 +53,7 @@ crow req_n 0 200f
 cspike spike 0 10f
 
 * device under test
-xoutput vdd_cell 0 inp inn pbias pcas en reset sense spike req_n tfs_output
+xoutput vdd_cell 0 inp inn pbias pcas pcas_local en reset sense spike req_n tfs_output
 
 .csparam half={vdd/2}
 .csparam full={vdd}
