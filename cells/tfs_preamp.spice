@@ -48,6 +48,16 @@ xload_p_b outp vcmfb vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=
 xload_n_a outn vcmfb vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_n_b outn vcmfb vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* node clamp
+* outp lies below the node over the whole ramp and rises as the node falls past
+* the threshold, so the clamp conducts only well past the crossing. It then
+* holds a bright node near vss while the latched spike parks the photodiode.
+* lvt and W=1.5 give about 8 uA at 0.7 V of gate drive at slow_cold, L=0.35
+* leaks about 5 pA at the crossing at ff and 85 C where L=0.15 leaks 48 pA
+xnode_clamp vwell outp inn vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* same device on outn with its channel on vwell, so both outputs carry one load
+xnode_clamp_dummy vwell outn vwell vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
 * output clamps for power-down
 * minimum width keeps the load on the outputs small, L=0.5 for low leakage
 xclamp_p outp en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

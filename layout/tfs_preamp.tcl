@@ -46,7 +46,8 @@ proc hn {y x1 x2} { rect metal2 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}] }
 # PMOS at the end. Bottom: the NMOS row on the vss rail, with vcmfb on metal1
 # across the load gates and clamp_n sitting on the loads. Between them runs the
 # channel: common along the pair's bottom ring, then outp, then outn, 2 um
-# apart. Both inputs leave at the top edge of the pair.
+# apart, with the node clamp and its dummy on the loads between the two output
+# tracks. Both inputs leave at the top edge of the pair.
 # Most of the outputs' wiring capacitance is fringe to the substrate and
 # coupling to the nearest edges, so the output wires are short and 0.2 um
 # wide, and they cross other nets at right angles.
@@ -252,6 +253,44 @@ hn $y_outp 2.965 22.93
 v1 10.25 [expr {$yn - 0.3}]
 rect metal2 10.15 [expr {$yn - 0.3}] 10.35 $y_outn
 hn $y_outn 4.175 15.825
+
+# node clamp and its dummy
+# Both sit on the loads between the output tracks, mirrored about x = 10, each
+# with its gate via straight onto its own track, so neither output gains wire.
+# The clamp's source stripe lies under x = 8.5, where inn comes down on metal3
+# from its track over the inner gate that it drives. The clamp's drain stripe
+# and both dummy stripes join a vwell line on metal2 that runs between the
+# tracks to the ring's right side.
+set xnc 8.82
+set ync 4.68
+set xnd 11.18
+set ynd 4.52
+set y_vwell 4.6
+place node_clamp sky130_fd_pr__nfet_01v8_lvt $xnc $ync \
+    {w 1.5 l 0.35 nf 1 guard 1 topc 1 botc 0}
+place node_clamp_dummy sky130_fd_pr__nfet_01v8_lvt $xnd $ynd \
+    {w 1.5 l 0.35 nf 1 guard 1 topc 0 botc 1}
+v1 $xnc $y_outp
+v1 $xnd $y_outn
+
+# tie both rings down to the load rings on local interconnect
+rect locali [expr {$xnc + 0.5}] [expr {$yn + 1.1}] [expr {$xnc + 0.7}] [expr {$ync - 1.38}]
+rect locali [expr {$xnd + 0.5}] [expr {$yn + 1.1}] [expr {$xnd + 0.7}] [expr {$ynd - 1.38}]
+
+# bring inn down from its track on metal3
+set xs [expr {$xnc - 0.32}]
+set yv_inn 4.5
+v1 $xs $yv_inn
+v2 $xs $yv_inn
+v2 $xs $yi
+rect metal3 [expr {$xs - 0.15}] [expr {$yv_inn - 0.21}] [expr {$xs + 0.15}] [expr {$yi + 0.21}]
+
+# join vwell to the clamp's drain and the dummy's channel
+foreach x [list [expr {$xnc + 0.32}] [expr {$xnd - 0.32}] [expr {$xnd + 0.32}] 19.215] {
+    v1 $x $y_vwell
+}
+rect metal2 [expr {$xnc + 0.14}] [expr {$y_vwell - 0.15}] 19.395 [expr {$y_vwell + 0.15}]
+rect metal1 19.10 [expr {$y_vwell - 0.18}] 19.33 7.7
 
 # enable lines
 track $y_en_b {17.0 24.25 50.75}
