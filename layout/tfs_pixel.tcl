@@ -241,9 +241,9 @@ v3 $x $lane(vthreshold)
 
 # bias lines of the preamplifier, off its labels so the two drops stay apart
 puts "tfs_pixel: bias lines"
-lassign [tap xpreamp pcas metal3] x y
-m3 $x $y $x $lane(pcas)
-v3 $x $lane(pcas)
+lassign [tap xpreamp pcas metal3] pcas_local_x y
+m3 $pcas_local_x $y $pcas_local_x $lane(pcas_local)
+v3 $pcas_local_x $lane(pcas_local)
 lassign [tap xpreamp pbias metal3 1.8] x y
 m3 $x $y $x $lane(pbias)
 v3 $x $lane(pbias)
@@ -275,24 +275,27 @@ lassign [tap xintegrator vdd metal4] x y
 m4 $x $y $x $lane(top)
 
 # integrator logic, kept off the pair
-# Its ports sit between metal2 tracks, so each is tapped where its own line
-# is clear of them: reset on its metal2 track, spike and sense on their gate
-# lines above the tracks, pd on its metal2 run to the park switch.
+# Its logic ports sit between metal2 tracks, so each is tapped on its own
+# gate line below the tracks, at y 1.6 of the integrator's frame.
 puts "tfs_pixel: integrator logic"
 set pair_left [expr {[lindex [to_tile xpreamp 18.0 0] 0] - 0.8}]
-lassign [tap_at xintegrator 6.0 2.2 metal2 metal3] x y
+lassign [dict get [lindex $blocks(xintegrator) 3] reset] layer lx1
+lassign [tap_at xintegrator [expr {$lx1 + 0.15}] 1.6 metal1 metal3] x y
 m3 $x $y $pair_left $y $pair_left $lane(reset)
 v3 $pair_left $lane(reset)
-lassign [tap_at xintegrator 18.1 4.55 metal1 metal3] x y
-m3 $x $y $x $lane(sense)
-v3 $x $lane(sense)
-lassign [tap_at xintegrator 12.9 4.55 metal1 metal3] spike_x y
-m3 $spike_x $y $spike_x 0
-v3 $spike_x $lane(spike)
+foreach name {sense spike} {
+    lassign [dict get [lindex $blocks(xintegrator) 3] $name] layer lx1
+    lassign [tap_at xintegrator [expr {$lx1 + 0.15}] 1.6 metal1 metal3] x y
+    m3 $x $y $x [expr {$name eq "spike" ? 0 : $lane($name)}]
+    v3 $x $lane($name)
+    if {$name eq "spike"} { set spike_x $x }
+}
 lassign [tap xintegrator vpark metal3 0 -0.1] x y
-set vpark_x [expr {$x - 2.3}]
-m3 $x $y $vpark_x $y $vpark_x $lane(vpark)
-v3 $vpark_x $lane(vpark)
+m3 $x $y $x $lane(vpark)
+v3 $x $lane(vpark)
+lassign [tap xintegrator en metal3] integrator_en_x y
+m3 $integrator_en_x $y $integrator_en_x $lane(en)
+v3 $integrator_en_x $lane(en)
 
 # photodiode out of the top edge, clear of the capacitor
 lassign [tap_at xintegrator 6.0 7.95 metal2 metal3] pd_x y
@@ -322,12 +325,12 @@ m4 $x $lane_c1 $chan_b(vthreshold) $lane_c1
 lassign [cmfb_tap 19.0 5.4 metal2] x y
 m3 $x $y $x $lane_c2
 v3 $x $lane_c2
-m4 $x $lane_c2 $chan_b(pcas) $lane_c2
+m4 $x $lane_c2 $chan_b(pcas_local) $lane_c2
 lassign [cmfb_tap 22.2 6.0 metal2] x y
 m3 $x $y $x $lane_c3
 v3 $x $lane_c3
 m4 $x $lane_c3 $chan_b(pbias) $lane_c3
-foreach {name y} [list vthreshold $lane_c1 pcas $lane_c2 pbias $lane_c3] {
+foreach {name y} [list vthreshold $lane_c1 pcas_local $lane_c2 pbias $lane_c3] {
     v3 $chan_b($name) $y
     m3 $chan_b($name) $y $chan_b($name) $lane($name)
     v3 $chan_b($name) $lane($name)
@@ -374,18 +377,31 @@ foreach {x name dx} [list $inp_x outp 0 $inn_x outn 0.9] {
     v3 $xm $lane($name)
 }
 set inn_x [expr {$inn_x + 0.9}]
-lassign [track_spot xoutput pbias -2.0] x y
+lassign [track_spot xoutput pbias -2.0] x pbias_y
+set y $pbias_y
 stack $x $y metal2 metal4
 m4 $x $y $chan_b(pbias) $y
 v3 $chan_b(pbias) $y
 m3 $chan_b(pbias) $y $chan_b(pbias) $lane_c3
 lassign [track_spot xoutput pcas 2.0] x y
+set yp [expr {$pbias_y + 0.8}]
 stack $x $y metal2 metal3
-m3 $x $y $x [expr {$y + 1.0}]
-v3 $x [expr {$y + 1.0}]
-m4 $x [expr {$y + 1.0}] $chan_b(pcas) [expr {$y + 1.0}]
-v3 $chan_b(pcas) [expr {$y + 1.0}]
-m3 $chan_b(pcas) [expr {$y + 1.0}] $chan_b(pcas) $lane_c2
+m3 $x $y $x $yp
+v3 $x $yp
+m4 $x $yp $chan_b(pcas) $yp
+v3 $chan_b(pcas) $yp
+m3 $chan_b(pcas) $yp $chan_b(pcas) $lane(pcas)
+v3 $chan_b(pcas) $lane(pcas)
+
+# pixel's own cascode line, down the output stage's free right end
+lassign [tap xoutput pcas_local metal4] x y
+m4 $x $y $x $jog [expr {$x - 1.2}] $jog
+set x [expr {$x - 1.2}]
+v3 $x $jog
+m3 $x $jog $x $lane(pcas_local)
+v3 $x $lane(pcas_local)
+set output_pcas_local_x $x
+
 # The logic inputs climb from their NMOS pins to their tracks on metal3
 # between the other nets' climbs, so each drop continues one of its own
 # climbs downwards, at x in the block's frame.
@@ -408,7 +424,8 @@ foreach {name x1 x2} [list \
         outp [expr {$inp_x - ($inn_x - $outn_x)}] $inp_x \
         outn $outn_x $inn_x \
         spike $spike_x $output_x(spike) \
-        en $en_x $output_x(en)] {
+        en $en_x $output_x(en) \
+        pcas_local $pcas_local_x $output_pcas_local_x] {
     m4 [expr {min($x1, $x2)}] $lane($name) [expr {max($x1, $x2)}] $lane($name)
 }
 
