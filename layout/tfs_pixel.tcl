@@ -278,7 +278,7 @@ m4 $x $y $x $lane(top)
 # Its logic ports sit between metal2 tracks, so each is tapped on its own
 # gate line below the tracks, at y 1.6 of the integrator's frame.
 puts "tfs_pixel: integrator logic"
-set pair_left [expr {[lindex [to_tile xpreamp 18.0 0] 0] - 0.8}]
+set pair_left [expr {[lindex [to_tile xpreamp 18.0 0] 0] - 2.5}]
 lassign [dict get [lindex $blocks(xintegrator) 3] reset] layer lx1
 lassign [tap_at xintegrator [expr {$lx1 + 0.15}] 1.6 metal1 metal3] x y
 m3 $x $y $pair_left $y $pair_left $lane(reset)
