@@ -6,7 +6,9 @@ BUILD := build
 COSIM := $(BUILD)/cosim/tfs_sequencer_cosim.so
 LOGIC := logic/tfs_sequencer_cosim.v logic/tfs_sequencer.sv
 
-.PHONY: all cosim layout channel sim unit logic flow model-spread model-sweep model-fpn plots crossings sigma times test signoff pending check clean
+PICTURES := tfs_channel tfs_pixel tfs_bias tfs_integrator tfs_preamp tfs_cmfb tfs_output
+
+.PHONY: all cosim layout pictures channel sim unit logic flow model-spread model-sweep model-fpn plots crossings sigma times test signoff pending check clean
 
 all: cosim
 
@@ -38,6 +40,11 @@ $(BUILD)/layout/%.mag: layout/%.tcl
 	rm -f $@
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || (cat $*.log; exit 1)
 	test -f $@ || (cat $(BUILD)/layout/$*.log; exit 1)
+
+# layout pictures for the README and datasheet
+pictures: layout
+	cd $(BUILD)/layout && CELLS="$(PICTURES)" magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/gds.tcl < /dev/null > gds.log 2>&1 || (cat gds.log; exit 1)
+	for cell in $(PICTURES); do $${PYTHON_EXE:-python3} scripts/layout_png.py $(BUILD)/layout/$$cell.gds doc/layout/$$cell.png 1000 || exit 1; done
 
 # whole circuit at one corner
 channel: cosim layout

@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCE = ROOT / "model" / "tfs_channel.va"
 LEAF_CELLS = ("tfs_bias", "tfs_integrator", "tfs_preamp", "tfs_cmfb", "tfs_output")
+NETLIST_CELLS = ("tfs_channel", "tfs_pixel") + LEAF_CELLS
 
 # block benches and the figures that the model takes from each
 BLOCK_BENCHES = {
@@ -103,7 +104,8 @@ def model_card(parameters):
 def rewrite_deck(text, header, netlist, channel, fixtures):
     """Point a bench deck at signoff's header and netlist in place of the project's cells.
 
-    The leaf cells come from the netlist, tfs_channel from the given file, and
+    With a netlist, every cell comes from it, the flat macro tfs_channel too.
+    Without one, tfs_channel comes from the given file (the model's card), and
     the fixtures from a copy with the kit path filled in.
     """
     lines = text.splitlines()
@@ -117,10 +119,10 @@ def rewrite_deck(text, header, netlist, channel, fixtures):
         if match:
             name = Path(match.group(1)).name
             stem = name.rsplit(".", 1)[0]
-            if stem in LEAF_CELLS:
-                continue
-            if stem == "tfs_channel":
+            if stem == "tfs_channel" and not netlist:
                 line = f".include {channel}"
+            elif stem in NETLIST_CELLS:
+                continue
             elif name == "fixtures.spice":
                 line = f".include {fixtures}"
             elif "$PDK_ROOT" in line:
@@ -178,9 +180,6 @@ def main():
             raise BenchError(f"openvaf did not start: {error}") from None
         if compiled.returncode != 0 or not osdi.exists():
             raise BenchError("openvaf failed:\n" + compiled.stdout + compiled.stderr)
-        channel = work / "channel_wiring.spice"
-        channel.write_text("".join(line for line in (ROOT / "cells" / "tfs_channel.spice").read_text()
-                                   .splitlines(keepends=True) if not line.lstrip().lower().startswith(".include")))
         fixtures = work / "fixtures.spice"
         fixtures.write_text((ROOT / "benches" / "fixtures.spice").read_text().replace("$PDK_ROOT", pdk))
 
@@ -188,7 +187,7 @@ def main():
         figures = {}
         for bench, (deck, names) in BLOCK_BENCHES.items():
             print(f"running the {bench} block bench", flush=True)
-            text = rewrite_deck((ROOT / deck).read_text(), header, netlist, channel, fixtures)
+            text = rewrite_deck((ROOT / deck).read_text(), header, netlist, None, fixtures)
             figures.update(run_ngspice(work / bench, text, names))
         parameters = model_parameters(figures, vdd)
         card = work / "channel_model.spice"
@@ -198,7 +197,7 @@ def main():
         spike_text = (ROOT / SPIKE_DECK).read_text()
         print("running the channel's transistors at 10 nA", flush=True)
         transistors = run_ngspice(work / "transistors",
-                                  rewrite_deck(spike_text, header, netlist, channel, fixtures),
+                                  rewrite_deck(spike_text, header, netlist, None, fixtures),
                                   ["t_spike_us"])
         print("running the model at 10 nA", flush=True)
         model = run_ngspice(work / "model", rewrite_deck(spike_text, header, None, card, fixtures),

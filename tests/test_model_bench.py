@@ -108,17 +108,16 @@ def test_model_card_holds_every_parameter():
     assert card.count("\n.subckt tfs_channel ") == 1
 
 
-# decks pointed at signoff's netlists
-def test_deck_rewrite_drops_leaf_cells():
+# decks pointed at signoff's netlists, which hold the flat macro too
+def test_deck_rewrite_takes_the_macro_from_the_netlist():
     deck = (ROOT / "benches" / "unit" / "tfs_node.sp").read_text()
     text = model_bench.rewrite_deck(deck, "/run/header.spice", "/run/cells.spice",
-                                    "/run/channel_wiring.spice", "/run/fixtures.spice")
+                                    None, "/run/fixtures.spice")
     lines = text.splitlines()
     assert lines[0] == deck.splitlines()[0]
     assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
-    assert ".include /run/channel_wiring.spice" in lines
     assert ".include /run/fixtures.spice" in lines
-    assert not any("cells/tfs_channel.spice" in line for line in lines)
+    assert not any(line.startswith(".include") and "cells/" in line for line in lines)
 
 
 def test_deck_rewrite_for_the_model_has_no_netlist():
@@ -130,7 +129,7 @@ def test_deck_rewrite_for_the_model_has_no_netlist():
 
 
 def test_deck_rewrite_drops_each_leaf_cell():
-    deck = "* title\n" + "".join(f".include ../../cells/{cell}.spice\n" for cell in model_bench.LEAF_CELLS)
+    deck = "* title\n" + "".join(f".include ../../cells/{cell}.spice\n" for cell in model_bench.NETLIST_CELLS)
     text = model_bench.rewrite_deck(deck, "h", "n", "c", "f")
     assert text == "* title\n.include h\n.include n\n"
 
