@@ -115,6 +115,10 @@ def rewrite_deck(text, header, netlist, channel, fixtures):
     if netlist:
         out.append(f".include {netlist}")
     for line in lines[1:]:
+        # The macro in the netlist is flat, so a probe below it joins its path with
+        # underscores, as signoff names the nets (xdut.xpixel.vint is xdut.xpixel_vint).
+        if netlist:
+            line = re.sub(r"\bxdut\.([\w.]+)", lambda found: "xdut." + found.group(1).replace(".", "_"), line)
         match = re.match(r"^\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
         if match:
             name = Path(match.group(1)).name

@@ -120,6 +120,15 @@ def test_deck_rewrite_takes_the_macro_from_the_netlist():
     assert not any(line.startswith(".include") and "cells/" in line for line in lines)
 
 
+def test_deck_rewrite_flattens_probes_below_the_macro():
+    deck = "* title\n.meas tran a find v(xdut.xpixel.vint) at=1u\n.save v(xdut.xpixel.xoutput.second) v(reset)\n"
+    text = model_bench.rewrite_deck(deck, "h", "n", None, "f")
+    assert ".meas tran a find v(xdut.xpixel_vint) at=1u" in text.splitlines()
+    assert ".save v(xdut.xpixel_xoutput_second) v(reset)" in text.splitlines()
+    model = model_bench.rewrite_deck(deck, "h", None, "c", "f")
+    assert "v(xdut.xpixel.vint)" in model
+
+
 def test_deck_rewrite_for_the_model_has_no_netlist():
     deck = (ROOT / "benches" / "model" / "spike.sp").read_text()
     text = model_bench.rewrite_deck(deck, "/run/header.spice", None,
