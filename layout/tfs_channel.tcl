@@ -40,13 +40,13 @@ proc path {layer w points} {
     }
 }
 
-# place the pixel tile, then the bias on its left with its rails at the
-# height of the tile's lanes
+# place the bias at the left, its rails at the height of the tile's lanes,
+# and the pixel tile beside it, so that the macro's lower left is at 0 0
+# The enable runs from the bias's left edge under the tile, which takes
+# 1.6 um on the left and 1.8 um below.
 puts "tfs_channel: placing"
 set pixel_ports [labels tfs_pixel]
 set bias_ports [labels tfs_bias]
-set pixel [block tfs_pixel xpixel 0 0]
-lassign $pixel px1 py1 px2 py2
 box 0 0 0 0
 getcell tfs_bias child 0 0 parent 0 0
 identify probe
@@ -54,15 +54,24 @@ select cell probe
 lassign [lmap v [box values] {expr {$v / 200.0}}] bx1 by1 bx2 by2
 delete
 set gap 4.4
-set bias_x [expr {$px1 - $gap - $bx2}]
-set bias_y [expr {$py1 + 0.4 - $by1}]
+set bias_x [expr {1.6 - $bx1}]
+set pixel_x [expr {$bias_x + $bx2 + $gap}]
+set pixel_y 1.8
+set bias_y [expr {$pixel_y + 0.4 - $by1}]
 set bias [block tfs_bias xbias $bias_x $bias_y]
+set pixel [block tfs_pixel xpixel $pixel_x $pixel_y]
+lassign $pixel px1 py1 px2 py2
 lassign $bias left
 
 # centre of a port, in the macro
 proc at {ports name dx dy} {
+    if {$ports eq $::pixel_ports} {
+        set dx [expr {$dx + $::pixel_x}]
+        set dy [expr {$dy + $::pixel_y}]
+    }
     lassign [dict get $ports $name] layer x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0 + $dx}] [expr {($y1 + $y2) / 2.0 + $dy}] $layer $x1 $y1 $x2 $y2]
+    return [list [expr {($x1 + $x2) / 2.0 + $dx}] [expr {($y1 + $y2) / 2.0 + $dy}] $layer \
+        [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
 }
 
 # join the bias lines and rails to the tile's lanes across the gap
@@ -76,6 +85,8 @@ foreach {name lane_name} {vss vss pbias pbias pcas pcas vdd vdd} {
     set xk [expr {$px1 - $gap + 0.8 + 0.8 * $k}]
     path metal2 0.4 [list [expr {$x - 0.2}] $y $xk $y]
     v2 $xk $y
+    # a short run between close heights is under metal3's minimum area
+    rect metal3 [expr {$xk - 0.25}] [expr {$y - 0.25}] [expr {$xk + 0.25}] [expr {$y + 0.25}]
     path metal3 0.4 [list $xk $y $xk $ly]
     v3 $xk $ly
     path metal4 0.4 [list $xk $ly [expr {$px1 + 0.3}] $ly]
@@ -116,8 +127,8 @@ foreach name {vdd vss} {
     edge_pin $name metal4 [incr n] [expr {$px2 - 0.6}] $ly1 $px2 $ly2
 }
 lassign [at $bias_ports ibias $bias_x $bias_y] x y - x1 y1 x2 y2
-rect metal2 $left [expr {$y1 + $bias_y}] [expr {$x2 + $bias_x}] [expr {$y2 + $bias_y}]
-pin ibias metal2 [incr n] $left [expr {$y1 + $bias_y}] [expr {$left + 0.6}] [expr {$y2 + $bias_y}]
+rect metal2 $left $y1 $x2 $y2
+pin ibias metal2 [incr n] $left $y1 [expr {$left + 0.6}] $y2
 foreach name {vreset vthreshold} {
     lassign [at $pixel_ports $name 0 0] - y - lx1 ly1 lx2 ly2
     edge_pin $name metal4 [incr n] [expr {$px2 - 0.6}] $ly1 $px2 $ly2
