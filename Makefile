@@ -104,15 +104,16 @@ pending:
 	@cat signoff/pending
 
 # every configuration side by side
-# The channel's configuration gets four cores and each other one, so the
-# 8-core machine stays near full without any run waiting for a core.
+# The channel's configuration gets four cores, the preamplifier's three for
+# its long ripple runs, the integrator's two and each other one, so the
+# 8-core machine stays full and no long run waits for a core at the end.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 check: cosim layout test
 	@rm -rf $(BUILD)/check && mkdir -p $(BUILD)/check
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); cores=1; \
-	  if [ $$name = calmspike ]; then cores=4; fi; \
+	  case $$name in calmspike) cores=4;; tfs_preamp) cores=3;; tfs_integrator) cores=2;; esac; \
 	  echo "signoff run $$config -j $$cores"; \
 	  ( signoff run $$config -j $$cores > $(BUILD)/check/$$name.log 2>&1; echo $$? > $(BUILD)/check/$$name.status ) & \
 	done; wait
