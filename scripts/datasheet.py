@@ -34,13 +34,18 @@ ROWS = [
     ("Supply current while a request waits", "above integrating", "calmspike", "wait_current", "uA", EXTRACTED),
     ("Input-referred noise (estimate)", ".noise at balance, integrated", "calmspike", "input_noise", "uV rms", EXTRACTED),
     ("Node after a 1 uA spike, lowest", "photodiode parked by the channel", "calmspike", "bright_node_floor", "V", EXTRACTED),
+    ("Node after a 10 uA spike, lowest", "node clamped, photodiode parked", "calmspike", "bright10_node_floor", "V", EXTRACTED),
+    ("Supply current of a pixel with en low", "shared bias running", "tfs_pixel", "pixel_off_current", "nA", EXTRACTED),
+    ("Wiring on the node", "beyond the blocks' own", "calmspike", "node_wiring", "fF", EXTRACTED),
+    ("Largest logic coupling to the node", "switch drives aside", "calmspike", "node_logic_coupling", "fF", EXTRACTED),
+    ("Wiring difference, outp and outn", "preamplifier outputs", "calmspike", "output_asymmetry", "fF", EXTRACTED),
     ("Model against transistors", "spike time at 10 nA", "calmspike", "model_agreement", "%", "model and extracted"),
     ("Node capacitance", "without the photodiode, 0.88 to 0.42 V", "blocks", "node_capacitance", "fF", EXTRACTED),
     ("Preamplifier gain", "differential, low frequency", "blocks", "preamp_gain", "V/V", EXTRACTED),
     ("Preamplifier bandwidth", "-3 dB", "blocks", "preamp_bandwidth", "MHz", EXTRACTED),
     ("Reset switch resistance", "passing 0.9 V", "blocks", "reset_switch_resistance", "kOhm", EXTRACTED),
     ("Node leakage", "0.4 to 0.9 V, largest", "blocks", "node_leakage", "pA", EXTRACTED),
-    ("Bias settling", "within 2%, 1 pF on each line", "blocks", "bias_settling", "us", "schematic"),
+    ("Bias settling", "within 2%, 1 pF on each line", "blocks", "bias_settling", "us", EXTRACTED),
 ]
 SCALE = {"spike_sigma": 100.0}
 
