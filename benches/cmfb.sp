@@ -32,6 +32,15 @@ xcmfb vdd 0 outp outn threshold cmfb_drive pbias pcas_local en tfs_cmfb
 xoutput vdd 0 outp outn pbias pcas pcas_local en reset sense spike req_n tfs_output
 xrequest req_n supply 0 bench_request
 
+* macro wiring between the blocks
+* The loop is broken at vcmfb between the blocks, which the macro's flat
+* extraction joins, so the blocks run as extracted cells and the tile's own
+* wiring is added here. The values are the macro's extracted wiring on each
+* net less the three blocks' own (signoff sim of the macro bench, commit 97d3c0e).
+cwire_outp outp 0 17.6f
+cwire_outn outn 0 16.9f
+cwire_vcmfb preamp_gate 0 8.4f
+
 * loop probe at vcmfb
 * The 0 V source carries the voltage injection and the current source the
 * current injection, with the loop closed in both runs.
