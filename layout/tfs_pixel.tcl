@@ -335,7 +335,7 @@ foreach {name y} [list vthreshold $lane_c1 pcas_local $lane_c2 pbias $lane_c3] {
     m3 $chan_b($name) $y $chan_b($name) $lane($name)
     v3 $chan_b($name) $lane($name)
 }
-lassign [to_tile xcmfb 26.25 0.04] x y
+lassign [to_tile xcmfb [expr {$cx2 - 0.37}] 0.04] x y
 m3 $x $y $chan_b(vss) $y $chan_b(vss) $lane(vss)
 v3 $chan_b(vss) $lane(vss)
 lassign [to_tile xcmfb 6.7 0.45] xa ya
