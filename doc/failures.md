@@ -96,3 +96,29 @@ A minimum-length low-threshold NMOS in the bias cell's enable inverter moved the
 ## Junction shunts added 5 pA to the node
 
 The channel model first disagreed with the transistors by 0.5% at 1 nA and 2.6% at 100 pA at typical, though it agreed to 0.09% at 10 nA (make model-sweep during design). A 400 us run of the extracted channel at typical with no light (a scratch deck on the model bench's typical netlist) let the node droop by the equivalent of 5.4 pA, of which the photodiode's own reverse current was 0.73 pA. With `.options gmin=1e-15` the droop fell to 0.77 pA. ngspice's default 1 pS shunt across every junction had put about 4.6 pA on the node at 0.9 V, and the integrator block bench, which already set gmin to 1e-15, did not see it. The spike, dark and match benches, the node capacitance bench and the model's spike deck were given gmin = 1e-15, and a `signoff sim` at fast_hot then gave 2.75% at 100 nA (was 2.97%), 5.91% at 300 nA (was 6.15%) and 1.44% at 100 pA and 85 C (was 2.96%). In the make check of commit 5139ba9 the operating point of the spike, match and node benches at slow_cold then converged only through ngspice's transient fallback (16 of 30 match samples). Those benches set every latch in the wake-up state before they measure, so no figure was wrong, but the benches now use gmin = 1e-14, which leaves about 0.5 pA on the node. `signoff sim` of the spike bench and of four match samples at slow_cold then found a true operating point.
+
+## The bias drawn in one row settled late
+
+The first layout of the bias put every device in one tier, 63.6 um long. Its bias_arrived node then ran 30 um beside pcas, with 3.8 fF of coupling and 11 fF in all, so the falling pcas pulled it below vss at wake-up and the kick stopped late: bias_settling rose from 0.193 to 0.297 us at typical (blocks.toml bias bench during design, limit 0.35 us). The bias is now drawn in two tiers about a shared vdd rail, and each sense drain climbs straight to its kick gates, so no bias line runs beside an arrived node. Each arrived node then carries about 4.8 fF and the figure is 0.231 us. Settling stays steep in that capacitance: on the schematic at slow_cold it reads 0.084 us with no wire, 0.160 us with the old 2 fF estimates and 0.234 us with 5 fF.
+
+## A pixel with en low still drew its tails
+
+With the bias running and a pixel's en low, the pixel drew 12.2 uA at typical and its parked photodiode and node went to -0.50 V (pixel_off bench on the cells of commit 7b41b99), because its tails were unit sources on the shared pbias and pcas, and its integrator followed the shared reset and sense. The output stage now passes pcas to the pixel's own cascode line through a transmission gate and ties that line to vdd while en is low, and the integrator's en holds the node on vreset and parks the photodiode. Three slips were met on the way. A pixel powered down while the row's reset was low drew 56 nA at fast_hot through the request gate's W=3 L=0.15 pull-up, then the only off device between vdd and vss; it is now a high-threshold device. The reset chain first sat at the right end of the integrator's logic and drove the switch through a weak NAND, which slowed the NMOS half's gate edge from 0.05 to 0.6 ns and raised the reset step from 13.2 to 20.3 mV at typical; the chain now sits beside the switches with a W=1 stack (15.2 mV). The output stage's first layout ran en beside second, which added 2.5 fF there and about 0.45 ns of lag; en and en_n now reach the free right end of the channel under the analog row (+0.19 ns).
+
+## Bright light drove the node below vss
+
+At 10 uA the node falls about 1 V past the threshold in the comparator's 20 ns of lag, before the latched spike parks the photodiode. With the channel bench at iph=10u, the frame at fast_hot ended with the node at -0.41 V, and ngspice stopped with a time step too small at the other corners (signoff sim of the channel bench on commit 7b41b99). An NMOS clamp in the preamplifier, from the reset level to the node with its gate on outp, now holds the node near vss: outp lies below the node over the whole ramp and rises as the node falls past the threshold, so the clamp conducts only within the preamplifier's pole of the crossing. A standard-threshold clamp needed 0.6 to 0.7 V of gate drive for a few microamperes, more than outp gives at slow_cold, and a low-threshold one at L=0.15 leaked 48 pA at the crossing at ff and 85 C, so it is low-threshold at L=0.35, which leaks about 5 pA there. Its first route ran the node on metal3 beside the threshold gate and coupled them by 0.47 fF; the line now runs over the node's own gate.
+
+The clamp alone still left slow_cold stopping at 10 uA. Once parked, the photodiode carried 10 uA through the stacked L=4 park switch, about 60 kOhm, and fell to -0.5 V, and ngspice stopped as it crossed -0.1 V, where the bench photodiode's junction model changes its sidewall formula. A park switch of that strength from thin-oxide devices would leak 3 pA or more onto the node at 85 C, and a thick-oxide stack leaked 25 pA at ff and 85 C in a trial deck. The park switch is now guarded: two short NMOS devices in series, whose middle node a small PMOS holds at vdd while the photodiode integrates, so the device on the photodiode sees a gate 0.4 V or more below both its terminals and leaks femtoamperes, while parked the pair passes 10 uA with 30 to 50 mV across it.
+
+## The first pixel tile shorted ports and loaded the outputs
+
+The integrator's ports sit on its gate lines between metal2 tracks. The tile first dropped a via stack on each port label, and the stacks' metal2 pads touched the tracks on either side, so LVS of the tile found pd shorted to reset, sense and spike. The tile now taps each port on its gate line below the tracks, or on the port's own track.
+
+The preamplifier's outputs cross the tile to the CMFB and the output stage on lanes about 90 um long. In the first tile the outp lane lay beside the wide vdd lane and beside the outn lane, which put 10.1 fF between outp and vdd, 10.3 fF between the two outputs and 4.5 fF of difference between them (macro bench on the tile's extraction during design). The two lanes now run between vss shields with 1.4 and 1.6 um gaps, which leaves 0.6 fF of difference and 5.4 fF between them. The lanes still add about 17 fF to each output, which lowers the preamplifier's pole: the error at 100 nA rose from 2.75% to 3.13% at fast_hot on the macro (signoff sim of the spike bench during design), and the CMFB's phase margin at slow_cold from 57.2 to 51.3 deg with that wiring added to the CMFB bench, so the CMFB's two compensation capacitors grew from 12 to 14 um a side.
+
+The tile's reset line first dropped to the shared lanes 0.8 um from the preamplifier's input pair and coupled 0.07 fF onto the node (macro bench during design), against a target of 0.05 fF. It now drops 2.5 um from the pair, and the coupling is 0.014 fF.
+
+## Benches lost their probes on the flat macro
+
+signoff gives the nets of the flat macro names joined by underscores, and it rewrites a probe such as v(xdut.xpixel.vint) only when the channel is the deck's top-level instance xdut. The channel and hold benches held the channel inside the bench_pixel fixture, and their node probes failed on the macro (no such vector as 'v(xpixel.xdut.xpixel.vint)'). Both benches now place the channel at the top level. The model bench runs its decks itself, so it joins the probe paths below the macro in the same way.
