@@ -60,13 +60,15 @@ xdiode_dummy dummy dummy vss vss sky130_fd_pr__nfet_01v8 W=0.75 L=4 ad=0.2175 as
 * loop compensation
 * The capacitor from the sense midpoint to vss sets the dominant pole at the
 * output common mode and sees no differential signal.
-* 290 fF, with the zero capacitor sized for 60 degrees at slow_cold
-xsense_capacitor sense vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12 mult=1
+* 400 fF, with the zero capacitor sized for 56 degrees at slow_cold under the
+* macro's wiring (17 fF on each output, 8 fF on vcmfb)
+xsense_capacitor sense vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14 mult=1
 * The capacitor from vcmfb to the sense midpoint feeds the error forward and
 * adds a zero that cancels the pole of vcmfb, which the load gates load.
 * Its bottom plate (c1) is on sense, where the plate's parasitic only adds to
 * the sense capacitor.
-xzero_capacitor vcmfb sense sky130_fd_pr__cap_mim_m3_1 W=12 L=12 mult=1
+* 400 fF, sized with the sense capacitor
+xzero_capacitor vcmfb sense sky130_fd_pr__cap_mim_m3_1 W=14 L=14 mult=1
 
 * power-down clamp
 * minimum width, L=0.5 for low leakage

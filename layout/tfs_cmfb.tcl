@@ -56,7 +56,7 @@ foreach {name dev w l cx gl gr} $nmos {
     rect metal1 [expr {$cx + $l / 2.0 + 0.03}] [expr {$ye - 0.15}] [expr {$gr + 0.15}] [expr {$ye + 0.15}]
 }
 # vss rail over the guard rings' metal1, out to the resistor ring
-rect metal1 -3.38 -0.3 26.6 0.38
+rect metal1 -3.38 -0.3 30.6 0.38
 vl 2.6 -0.3 1.1
 vl 12.3 -0.3 1.1
 
@@ -166,21 +166,23 @@ foreach i {0 19} {
 }
 
 # compensation capacitors
-# Bottom plates on the quiet side, sense and vss
-set yc -7.2
-place zero_capacitor sky130_fd_pr__cap_mim_m3_1 4.63 $yc {w 12 l 12}
-place sense_capacitor sky130_fd_pr__cap_mim_m3_1 19.69 $yc {w 12 l 12}
+# Bottom plates on the quiet side, sense and vss. Keep the plates' top edges
+# at y -1.0 and the zero capacitor's left edge on the sense spine, so a larger
+# capacitor grows only to the right and downwards.
+set yc -8.2
+place zero_capacitor sky130_fd_pr__cap_mim_m3_1 5.63 $yc {w 14 l 14}
+place sense_capacitor sky130_fd_pr__cap_mim_m3_1 22.69 $yc {w 14 l 14}
 # sense: zero capacitor's bottom-plate contact to the sense capacitor's top
-rect metal4 11.0 -9.0 13.4 -5.4
+rect metal4 13.0 -10.0 15.4 -6.4
 # vcmfb: track L5 down to the zero capacitor's top plate
 v2 7.0 $L5
 rect metal3 6.8 0.24 7.2 $L5
 v3 7.0 0.45
 rect metal4 6.7 -2.0 7.3 0.66
-# vss: sense capacitor's bottom plate up to the rail
-rect metal3 25.9 -1.1 26.6 0.4
-v1 26.25 0.04
-v2 26.25 0.04
+# vss: sense capacitor's bottom plate up to the rail, at the right edge
+rect metal3 29.9 -1.1 30.6 0.4
+v1 30.25 0.04
+v2 30.25 0.04
 
 # ports, in the schematic's order
 pin vdd   metal1 1 0.0 16.3 1.0 16.8
