@@ -4,7 +4,9 @@ calmspike is a time-to-first-spike readout channel for one photodiode, built as 
 
 The comparator is a constant-lag differential design. The two res_high_po resistors that sense the preamplifier's output common mode are also its differential load, so the preamplifier has a gain of 8.6 and a bandwidth of 18.0 MHz at typical on the extracted layouts (7.1 to 10.2 and 16.4 to 20.6 MHz over the corners, preamp block bench in the .ci/run of commit ad611b5). The preamplifier's pole (8.8 ns at 18.0 MHz) and the output stage's 11.0 ns (output block bench, same run) give a lag of about 20 ns at typical, and the fully differential path, referenced to the threshold line, rejects supply ripple. The input pair sits in an n-well tied to the reset line, which is never below the node, so the pair's gate charge does not spread with its threshold.
 
-Once a spike is latched while reset is low, the channel parks its photodiode by itself, so a bright pixel cannot drive the node below vss before the sequencer answers, and the second stage is held at its decided rail while the request waits.
+Once a spike is latched while reset is low, the channel parks its photodiode by itself, so a bright pixel cannot drive the node below vss before the sequencer answers, and the second stage is held at its decided rail while the request waits. Beyond a few microamperes the node would still fall past vss within the comparator's lag, so a clamp from the reset line, gated by the preamplifier's output, holds it near vss from a few nanoseconds after the crossing, and the parked photodiode sits on a guarded park switch that carries 10 uA.
+
+The channel is a hard macro: the bias cell and one pixel tile, drawn in one top cell with their wiring, built as GDS and LEF by `make layout`. The pixel tile holds the integrator, preamplifier, CMFB and output stage, and is drawn so that tiles abut into a row on one shared bias. A pixel's en cuts its own tails, parks its photodiode and holds its node at the reset level whatever the shared lines do, so single pixels of a row can be powered down.
 
 ## Block diagram
 
@@ -12,7 +14,7 @@ Once a spike is latched while reset is low, the channel parks its photodiode by 
             vreset   vthreshold                 ibias
               |          |                        |
    pd ---[sense]---+     |                   +----------+
-   vpark -[park]   |     |                   | tfs_bias |--- pbias, pcas to every block
+   vpark -[park]   |     |                   | tfs_bias |--- pbias, pcas to the pixel
               [reset]    |                   +----------+
                    |     |
                vint+-----|--------+
@@ -20,29 +22,59 @@ Once a spike is latched while reset is low, the channel parks its photodiode by 
                  MIM     |   +-----------+   outp/outn  +------------+     spike
                    |     +---| tfs_preamp|------+-------| tfs_output |---> req_n (open drain)
                   vss        +-----------+      |       +------------+
-               tfs_integrator      ^ vcmfb  +----------+   ^ en, reset, sense
-                                   +--------| tfs_cmfb |   |
-                                            +----------+   |
-                                                      tfs_sequencer (10 MHz)
+               tfs_integrator      ^ vcmfb  +----------+   |   ^ en, reset, sense
+                                   +--------| tfs_cmfb |   |   |
+                                            +----------+   |  tfs_sequencer (10 MHz)
+                                     pcas_local <----------+
+                          tfs_pixel: the four blocks above
 ```
 
 | Block | File | Contents |
 |---|---|---|
 | tfs_bias | cells/tfs_bias.spice | Self-cascode NMOS input mirror, low-voltage cascoded PMOS bias lines, power-down clamps, wake-up kick |
-| tfs_integrator | cells/tfs_integrator.spice | MIM node capacitor, reset and sense transmission gates with low-threshold PMOS halves in their own wells, stacked park switch, commutation gate that parks the photodiode on a latched spike |
-| tfs_preamp | cells/tfs_preamp.spice | pfet_01v8_lvt pair drawn as a common centroid in a well on the reset line, cascoded 6 uA tail, NMOS loads driven by the CMFB |
+| tfs_integrator | cells/tfs_integrator.spice | MIM node capacitor, reset and sense transmission gates with low-threshold PMOS halves in their own wells, guarded park switch, commutation gate that parks the photodiode on a latched spike, enable gating of reset and sense |
+| tfs_preamp | cells/tfs_preamp.spice | pfet_01v8_lvt pair drawn as a common centroid in a well on the reset line, cascoded 6 uA tail, NMOS loads driven by the CMFB, node clamp gated by outp |
 | tfs_cmfb | cells/tfs_cmfb.spice | res_high_po sense resistors as interleaved bars, PMOS-input error amplifier with a diode output, MIM compensation |
-| tfs_output | cells/tfs_output.spice | PMOS-input differential-to-single-ended stage, common-source rail-to-rail stage with a decision hold, latch, open-drain request |
-| tfs_channel | cells/tfs_channel.spice | Top level that only wires the five blocks |
+| tfs_output | cells/tfs_output.spice | PMOS-input differential-to-single-ended stage, common-source rail-to-rail stage with a decision hold, latch, open-drain request, the pixel's cascode cut |
+| tfs_pixel | cells/tfs_pixel.spice | Wiring of the integrator, preamplifier, CMFB and output stage |
+| tfs_channel | cells/tfs_channel.spice | Wiring of the bias and one pixel |
+| tfs_sequencer | logic/tfs_sequencer.sv | Wake-up sequencer, with logic/tfs_sequencer_cosim.v as its d_cosim wrapper |
 
-The integrator, preamplifier, CMFB and output stage are drawn in Magic by one script each in layout/, from the kit's device generators, and every figure below runs on their extracted netlists. The bias cell stays a schematic with its estimated wire loads.
+Every block, the pixel tile and the macro are drawn in Magic by one script each in layout/, from the kit's device generators, and every channel figure below runs on the flat extraction of the whole macro.
+
+## The macro
+
+![tfs_channel](doc/layout/tfs_channel.png)
+
+`make layout` builds these views in build/layout:
+
+| View | File |
+|---|---|
+| Layout | tfs_channel.mag, with the bias, the pixel tile and the blocks |
+| GDS | tfs_channel.gds |
+| Abstract | tfs_channel.lef, pins on their metal and the rest of the cell as obstruction on every layer |
+| Behavioural model | logic/tfs_channel.sv (on logic/tfs_channel_model.sv), with vdd and vss under `USE_POWER_PINS` |
+
+The macro is @@SIZE@@ um, with its lower left at the origin. The bias sits at the left, beside the bus strip of the pixel tile, whose shared lines run the width of the tile at fixed heights on metal4: vss at the bottom, the logic lines reset, sense and vpark, a vss shield, the quiet lines vthreshold, vreset, pcas and pbias, then vdd. The preamplifier's outputs cross the tile between vss shields. The integration node runs 5 um on metal3 from the integrator's node line down to the pair's input pin, and no logic line crosses the pair.
+
+| Pin | Layer | Edge |
+|---|---|---|
+| vdd, vss | metal4 | right |
+| ibias | metal2 | left |
+| vreset, vthreshold | metal4 | right |
+| pd | metal3 | top |
+| vpark, reset, sense | metal4 | right |
+| en, spike, req_n | metal3 | bottom |
+
+| tfs_pixel | tfs_bias |
+|---|---|
+| ![tfs_pixel](doc/layout/tfs_pixel.png) | ![tfs_bias](doc/layout/tfs_bias.png) |
 
 | tfs_integrator | tfs_preamp |
 |---|---|
 | ![tfs_integrator](doc/layout/tfs_integrator.png) | ![tfs_preamp](doc/layout/tfs_preamp.png) |
 | tfs_cmfb | tfs_output |
 | ![tfs_cmfb](doc/layout/tfs_cmfb.png) | ![tfs_output](doc/layout/tfs_output.png) |
-| tfs_sequencer | logic/tfs_sequencer.sv | Wake-up sequencer, with logic/tfs_sequencer_cosim.v as its d_cosim wrapper |
 
 ## Ports of tfs_channel
 
@@ -50,11 +82,11 @@ The integrator, preamplifier, CMFB and output stage are drawn in Magic by one sc
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | ibias | input | 1 uA reference current into the pin |
-| vreset | input | reset level, 0.9 V |
-| vthreshold | input | threshold, 0.4 V, also the preamplifier's output common mode |
+| vreset | input | reset level, 0.9 V, from at most 1 kOhm |
+| vthreshold | input | threshold, 0.4 V, also the preamplifier's output common mode, from at most 10 kOhm with 1 pF |
 | pd | inout | photodiode cathode, anode at vss |
 | vpark | input | rail for the parked photodiode |
-| en | input | 1 powers the bias, preamplifier, CMFB and output stage |
+| en | input | 1 powers the bias and the pixel; 0 also parks the photodiode and holds the node at vreset |
 | reset | input | 1 holds the node at vreset, makes spike transparent and releases req_n |
 | sense | input | 1 puts the photodiode on the node, 0 parks it |
 | spike | output | decision, transparent while reset is 1, else latched from the first crossing while sense is 1, which also parks the photodiode |
@@ -119,7 +151,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Verilator, Ic
 These commands do the work on a fresh machine:
 
 ```
-make layout      # draws the four blocks into build/layout
+make layout      # draws the blocks, the pixel tile and the macro into build/layout, with the macro's GDS and LEF
 make channel     # builds the sequencer for d_cosim and runs the whole circuit at typical, printing t_spike_us
 make logic       # the sequencer's self-checking bench and its reset test in Icarus
 make flow        # the sequencer through the stock OpenROAD flow on sky130hd
@@ -139,6 +171,7 @@ These records run outside CI and are committed:
 | `make model-fpn` | a thousand model pixels at 1 nA, doc/model_fpn.csv |
 | `make plots` | the datasheet's plots in doc/plots |
 | `make times` | run times of the last `make check`, doc/run_times.md |
+| `make pictures` | the layout pictures in doc/layout |
 
 `.ci/run` installs the tools that the project can install and calls `make check`.
 
@@ -147,14 +180,14 @@ These records run outside CI and are committed:
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block, with the reason for each size beside the device |
-| layout/ | one Magic script per drawn block, and the drawing procedures that they share |
-| logic/ | the sequencer and its d_cosim wrapper, and in logic/tb/ its self-checking testbench, a behavioural channel and the reset test |
+| layout/ | one Magic script per drawn cell (the blocks, the pixel tile and the macro), the drawing procedures that they share, and the GDS writer of `make pictures` |
+| logic/ | the sequencer and its d_cosim wrapper, the behavioural channel and the macro's behavioural view, and in logic/tb/ the sequencer's self-checking testbench, its reset test and the view's bench |
 | model/ | the channel's Verilog-A model |
 | flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow, and the per-corner slack script |
 | benches/ | one ngspice deck per figure of the specification, benches/fixtures.spice with the photodiode, references, logic drivers and request row, the crossing corners and the model's spread |
 | benches/unit/ | block benches, run through signoff/blocks.toml, which also characterise the model |
 | benches/model/ | the spike deck that the model bench runs on the model and on the transistors |
 | signoff/ | the configurations, the locked limits and the pending list |
-| scripts/ | the model, logic and flow benches, the model sweeps, the plots, the datasheet tables, the layout pictures and the other records |
+| scripts/ | the model, logic, flow and macro wiring benches, the model sweeps, the plots, the datasheet tables, the layout pictures and the other records |
 | tests/ | tests of the benches' measurements and scripts on inputs with known answers, and planted faults |
 | doc/ | the datasheet, design review, design failures, verification notes, the records and the plots |
