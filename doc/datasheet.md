@@ -14,7 +14,7 @@ The channel's accuracy is stated against its own result at 1 nA, so a fixed char
 | vthreshold | input | threshold, 0.4 V, also the preamplifier's output common mode |
 | pd | inout | photodiode cathode, anode at vss |
 | vpark | input | rail for the parked photodiode |
-| en | input | 1 powers the bias, preamplifier, CMFB and output stage |
+| en | input | 1 powers the bias and the pixel; 0 also parks the photodiode and holds the node at vreset |
 | reset | input | 1 holds the node at vreset, makes spike transparent and releases req_n |
 | sense | input | 1 puts the photodiode on the node, 0 parks it on vpark |
 | spike | output | decision, transparent while reset is 1, else latched from the first crossing while sense is 1 |
@@ -44,11 +44,14 @@ The sequencer, tfs_sequencer, is synthesised from logic/tfs_sequencer.sv.
 | Reset level vreset | | 0.9 | | V |
 | Threshold vthreshold | | 0.4 | | V |
 | Photocurrent, specified accuracy | 0.0001 | | 0.1 | uA |
+| Photocurrent, frame completes | | | 10 | uA |
 | Photodiode capacitance at 0.65 V | | 40 | | fF |
 | Request pull-up (off the macro) | | 50 kOhm to vdd, 200 fF | | |
 | Sequencer clock | | 10 | | MHz |
 
-Each figure below was simulated with the reset level through 1 kOhm, the threshold through 10 kOhm with 1 pF, and the logic inputs from sky130_fd_sc_hd__buf_2 drivers.
+Each figure below was simulated with the reset level through 1 kOhm, the threshold through 10 kOhm with 1 pF, and the logic inputs from sky130_fd_sc_hd__buf_2 drivers. Your reset and threshold sources must be at least as stiff. The reset line carries the photocurrent while reset is high, and up to the photocurrent again through the node clamp for the few nanoseconds after a bright spike. In a row of channels on shared references, a pixel that trips or powers down kicks both lines, so a row needs them from a buffer of about 50 Ohm with 10 pF.
+
+Frames complete at every corner up to 10 uA of photocurrent, with the node at @@FLOOR10@@ V or above (rows bright10_frame and bright10_node_floor, @@RUN@@). Higher currents were not run.
 
 ## Operation
 
@@ -193,14 +196,26 @@ The model bench (scripts/model_bench.py, run by signoff at each corner) runs the
 
 ## Layout
 
-The integrator, preamplifier, CMFB and output stage are drawn in Magic by one script each (layout/), from the kit's device generators. The preamplifier's pair is a common centroid with dummies, and the CMFB's sense resistors are interleaved bars. Each block passed DRC and LVS in its own configuration in the .ci/run of commit ad611b5, which also gave the areas below. The bias cell is a schematic with estimated wire loads.
+The macro, tfs_channel, is @@SIZE@@ um with its lower left at the origin. `make layout` draws it from layout/tfs_channel.tcl and writes build/layout/tfs_channel.gds and tfs_channel.lef, whose pins sit on their metal at the edges and whose whole cell is an obstruction on every layer, so nothing can be routed over the node. logic/tfs_channel.sv is its behavioural view for a chip's digital flow, with vdd and vss under `USE_POWER_PINS`.
 
-| Block | Area (um²) |
+| Pin | Layer | Edge |
+|---|---|---|
+| vdd, vss | metal4 | right |
+| ibias | metal2 | left |
+| vreset, vthreshold | metal4 | right |
+| pd | metal3 | top |
+| vpark, reset, sense | metal4 | right |
+| en, spike, req_n | metal3 | bottom |
+
+The macro holds the bias at its left and one pixel tile. The tile places the integrator, preamplifier, CMFB and output stage over a strip of shared lines that run its width on metal4 at fixed heights, so tiles abut into a row: vss, the logic lines reset, sense and vpark, a vss shield, the quiet lines vthreshold, vreset, pcas and pbias, and vdd. Its per-pixel signals leave at the top (pd) and bottom (en, spike, req_n) edges. The preamplifier's pair is a common centroid with dummies, and the CMFB's sense resistors are interleaved bars. Each block, the tile and the macro passed DRC and LVS in their own configurations in the @@RUN@@, which also gave the areas below.
+
+@@AREAS@@
+
+![tfs_channel](layout/tfs_channel.png)
+
+| tfs_pixel | tfs_bias |
 |---|---|
-| tfs_integrator | 399 |
-| tfs_preamp | 1050 |
-| tfs_cmfb | 1491 |
-| tfs_output | 1433 |
+| ![tfs_pixel](layout/tfs_pixel.png) | ![tfs_bias](layout/tfs_bias.png) |
 
 | tfs_integrator | tfs_preamp |
 |---|---|
