@@ -36,10 +36,11 @@ xrequest req_n supply 0 bench_request
 * The loop is broken at vcmfb between the blocks, which the macro's flat
 * extraction joins, so the blocks run as extracted cells and the tile's own
 * wiring is added here. The values are the macro's extracted wiring on each
-* net less the three blocks' own (signoff sim of the macro bench, commit 97d3c0e).
-cwire_outp outp 0 17.6f
-cwire_outn outn 0 16.9f
-cwire_vcmfb preamp_gate 0 8.4f
+* net less the three blocks' own (macro bench, signoff sim at typical on
+* commit 116ed30).
+cwire_outp outp 0 18.1f
+cwire_outn outn 0 17.4f
+cwire_vcmfb preamp_gate 0 8.6f
 
 * loop probe at vcmfb
 * The 0 V source carries the voltage injection and the current source the
