@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and again by a second reading of the plan. Each finding below has a concrete failing case. The fix is in the design, and the last column names the run whose figure shows it. Findings marked as serious name a run at the corner where they fail. Figures in the last column of DR1 to DR13 are from the signoff run of commit b0a24ef on the schematic, unless a block bench is named. DR14 to DR21 come from the review of the first cut and of the changed plan, and their figures are from the make check of commit 3d7b543, with the four drawn blocks extracted, unless another run is named.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and again by a second reading of the plan. Each finding below has a concrete failing case. The fix is in the design, and the last column names the run whose figure shows it. Findings marked as serious name a run at the corner where they fail. Figures in the last column of DR1 to DR13 are from the signoff run of commit b0a24ef on the schematic, unless a block bench is named. DR14 to DR21 come from the review of the first cut and of the changed plan, and their figures are from the make check of commit 3d7b543, with the four drawn blocks extracted, unless another run is named. DR22 to DR27 come from the review of the plan for the macro and the row and of the channel as it stood at commit 7b41b99, and their figures are from the @@RUN@@ on the flat extraction of the macro, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,38 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - moderate
      - The node block bench (benches/unit/tfs_node.sp) measures the capacitance on the channel with the preamplifier biased and an ideal photocurrent, from 0.88 to 0.42 V, and the model adds the photodiode through pd.
      - node bench, 164 fF at typical (155 to 173 fF); model bench, 0.087 to 0.221% at 10 nA (.ci/run of commit ad611b5)
+   * - DR22
+     - In the wake state every photocurrent of a row leaves through the shared vreset, so seven neighbours at 1 uA behind the channel bench's 1 kOhm start a 10 nA pixel 7 mV low, 1.4% early.
+     - serious
+     - The row's reference ports need a source of about 50 Ohm with 10 pF, which the datasheet states. This belongs to the row, which is not built yet; the channel's benches keep 1 kOhm and 10 kOhm.
+     - the row's crosstalk benches, when the row is built
+   * - DR23
+     - With the shared bias on and a pixel's en low, every tail of the pixel still runs from the shared pbias and pcas, about 12 uA into its clamps, and its node follows the shared reset and sense.
+     - serious
+     - The output stage passes pcas to the pixel's own cascode line through a transmission gate and ties it to vdd while en is low, so every cascode of the pixel turns off. The integrator's en holds the node on vreset and parks the photodiode whatever reset and sense do.
+     - pixel_off bench in signoff/tfs_pixel.toml (pixel_off_current), the drawn tile and bias on separate supplies: @@PIXELOFF@@, against 12.2 uA for the cells of commit 7b41b99
+   * - DR24
+     - A neighbour's trip or power-down kicks the shared vthreshold and vreset by millivolts for tens of nanoseconds, and a pixel crossing then latches early.
+     - serious
+     - Low-impedance references as in DR22, and crosstalk rows that sweep a neighbour's trip and power-down around the victim's crossing. This belongs to the row, which is not built yet.
+     - the row's crosstalk benches, when the row is built
+   * - DR25
+     - The row's wired-OR request line falls once and stays low until the last event, so it cannot time the events.
+     - moderate
+     - The request line only flags the first spike, and event times come from per-pixel stamps. This belongs to the row controller, which is not built yet.
+     - the row controller's benches, when it is built
+   * - DR26
+     - A reset hold of 16 clocks is 160 ns at 100 MHz, shorter than the row's wake-up.
+     - moderate
+     - The row controller's hold is a time of at least 1.2 us. This belongs to the row controller, which is not built yet.
+     - the row controller's benches, when it is built
+   * - DR27
+     - At 10 uA the node falls about 1 V past the threshold within the comparator's lag before the latched spike parks the photodiode, and ngspice stops at most corners with the node below vss.
+     - moderate
+     - A clamp from the reset line to the node, gated by the preamplifier's outp, holds the node near vss from a few nanoseconds after the crossing, and leaks about 5 pA at the crossing at ff and 85 C. The parked photodiode still falls past -0.1 V through the park switch, where the run at fast_hot stops; that row stays listed in signoff/pending.
+     - channel bench at 10 uA (bright10_frame, bright10_node_floor): @@BRIGHT10@@. dark bench (error_100p_hot) at 85 C: @@DARK@@
+   * - M1
+     - The macro's wiring adds about 18 fF to each preamplifier output and 9 fF to vcmfb. The CMFB's phase margin at slow_cold fell from 57.2 to 51.3 deg with that wiring, and the error at 100 nA rose by about a tenth of its margin.
+     - moderate
+     - The CMFB's compensation capacitors grew from 12 to 14 um a side. The outputs cross the tile between vss shields, so their wiring differs by 0.6 fF. The CMFB bench adds the macro's wiring between the blocks, because its loop break cannot be taken from the flat macro.
+     - cmfb bench (cmfb_phase_margin): @@CMFB@@. spike bench (error_100n): @@E100N@@, against 2.75% on the blocks of commit ad611b5. macro bench (output_asymmetry): @@ASYM@@
