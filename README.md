@@ -4,7 +4,7 @@ calmspike is a time-to-first-spike readout channel for one photodiode, built as 
 
 The comparator is a constant-lag differential design. The two res_high_po resistors that sense the preamplifier's output common mode are also its differential load, so the preamplifier has a gain of 8.6 and a bandwidth of 18.0 MHz at typical on the extracted layouts (7.1 to 10.2 and 16.4 to 20.6 MHz over the corners, preamp block bench in the .ci/run of commit ad611b5). The preamplifier's pole (8.8 ns at 18.0 MHz) and the output stage's 11.0 ns (output block bench, same run) give a lag of about 20 ns at typical, and the fully differential path, referenced to the threshold line, rejects supply ripple. The input pair sits in an n-well tied to the reset line, which is never below the node, so the pair's gate charge does not spread with its threshold.
 
-Once a spike is latched while reset is low, the channel parks its photodiode by itself, so a bright pixel cannot drive the node below vss before the sequencer answers, and the second stage is held at its decided rail while the request waits. Beyond a few microamperes the node would still fall past vss within the comparator's lag, so a clamp from the reset line, gated by the preamplifier's output, holds it near vss from a few nanoseconds after the crossing, and the parked photodiode sits on a guarded park switch that carries 10 uA.
+Once a spike is latched while reset is low, the channel parks its photodiode by itself, so a bright pixel cannot drive the node below vss before the sequencer answers, and the second stage is held at its decided rail while the request waits. Beyond a few microamperes the node would still fall past vss within the comparator's lag, so a clamp from the reset line, gated by the preamplifier's output, holds it near vss from a few nanoseconds after the crossing.
 
 The channel is a hard macro: the bias cell and one pixel tile, drawn in one top cell with their wiring, built as GDS and LEF by `make layout`. The pixel tile holds the integrator, preamplifier, CMFB and output stage, and is drawn so that tiles abut into a row on one shared bias. A pixel's en cuts its own tails, parks its photodiode and holds its node at the reset level whatever the shared lines do, so single pixels of a row can be powered down.
 
@@ -32,7 +32,7 @@ The channel is a hard macro: the bias cell and one pixel tile, drawn in one top 
 | Block | File | Contents |
 |---|---|---|
 | tfs_bias | cells/tfs_bias.spice | Self-cascode NMOS input mirror, low-voltage cascoded PMOS bias lines, power-down clamps, wake-up kick |
-| tfs_integrator | cells/tfs_integrator.spice | MIM node capacitor, reset and sense transmission gates with low-threshold PMOS halves in their own wells, guarded park switch, commutation gate that parks the photodiode on a latched spike, enable gating of reset and sense |
+| tfs_integrator | cells/tfs_integrator.spice | MIM node capacitor, reset and sense transmission gates with low-threshold PMOS halves in their own wells, stacked park switch, commutation gate that parks the photodiode on a latched spike, enable gating of reset and sense |
 | tfs_preamp | cells/tfs_preamp.spice | pfet_01v8_lvt pair drawn as a common centroid in a well on the reset line, cascoded 6 uA tail, NMOS loads driven by the CMFB, node clamp gated by outp |
 | tfs_cmfb | cells/tfs_cmfb.spice | res_high_po sense resistors as interleaved bars, PMOS-input error amplifier with a diode output, MIM compensation |
 | tfs_output | cells/tfs_output.spice | PMOS-input differential-to-single-ended stage, common-source rail-to-rail stage with a decision hold, latch, open-drain request, the pixel's cascode cut |

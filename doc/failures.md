@@ -109,7 +109,7 @@ With the bias running and a pixel's en low, the pixel drew 12.2 uA at typical an
 
 At 10 uA the node falls about 1 V past the threshold in the comparator's 20 ns of lag, before the latched spike parks the photodiode. With the channel bench at iph=10u, the frame at fast_hot ended with the node at -0.41 V, and ngspice stopped with a time step too small at the other corners (signoff sim of the channel bench on commit 7b41b99). An NMOS clamp in the preamplifier, from the reset level to the node with its gate on outp, now holds the node near vss: outp lies below the node over the whole ramp and rises as the node falls past the threshold, so the clamp conducts only within the preamplifier's pole of the crossing. A standard-threshold clamp needed 0.6 to 0.7 V of gate drive for a few microamperes, more than outp gives at slow_cold, and a low-threshold one at L=0.15 leaked 48 pA at the crossing at ff and 85 C, so it is low-threshold at L=0.35, which leaks about 5 pA there. Its first route ran the node on metal3 beside the threshold gate and coupled them by 0.47 fF; the line now runs over the node's own gate.
 
-The clamp alone still left slow_cold stopping at 10 uA. Once parked, the photodiode carried 10 uA through the stacked L=4 park switch, about 60 kOhm, and fell to -0.5 V, and ngspice stopped as it crossed -0.1 V, where the bench photodiode's junction model changes its sidewall formula. A park switch of that strength from thin-oxide devices would leak 3 pA or more onto the node at 85 C, and a thick-oxide stack leaked 25 pA at ff and 85 C in a trial deck. The park switch is now guarded: two short NMOS devices in series, whose middle node a small PMOS holds at vdd while the photodiode integrates, so the device on the photodiode sees a gate 0.4 V or more below both its terminals and leaks femtoamperes, while parked the pair passes 10 uA with 30 to 50 mV across it.
+The clamp does not end the trouble at the commutation. Once parked, the photodiode carries 10 uA through the stacked L=4 park switch, about 60 kOhm, and falls to -0.5 V, and ngspice can stop as it crosses -0.1 V, where the bench photodiode's junction model changes its sidewall formula. On the blocks alone the clamp completed the frame at typical and fast_hot and stopped at slow_cold (signoff sim of the channel bench during design). On the macro it completes at typical, slow_cold and the sf and fs crossings, and stops at fast_hot. A park switch of the needed strength from plain thin-oxide devices would leak 3 pA or more onto the node at 85 C, and a thick-oxide stack leaked 25 pA at ff and 85 C in a trial deck. A guarded park switch was tried, two short NMOS devices in series whose middle node a small PMOS held at vdd while the photodiode integrates, which leaks femtoamperes and passes 10 uA with about 50 mV: on the macro it held the parked photodiode at -0.19 V at the crossings, but the fast recharge of its middle node at the commutation stopped ngspice at typical, slow_cold and fast_hot, and it raised the node capacitance at slow_cold to 179.7 fF against the 180 fF limit. It was not kept. The frame at 10 uA at fast_hot stays listed in signoff/pending.
 
 ## The first pixel tile shorted ports and loaded the outputs
 
