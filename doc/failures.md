@@ -109,7 +109,9 @@ With the bias running and a pixel's en low, the pixel drew 12.2 uA at typical an
 
 At 10 uA the node falls about 1 V past the threshold in the comparator's 20 ns of lag, before the latched spike parks the photodiode. With the channel bench at iph=10u, the frame at fast_hot ended with the node at -0.41 V, and ngspice stopped with a time step too small at the other corners (signoff sim of the channel bench on commit 7b41b99). An NMOS clamp in the preamplifier, from the reset level to the node with its gate on outp, now holds the node near vss: outp lies below the node over the whole ramp and rises as the node falls past the threshold, so the clamp conducts only within the preamplifier's pole of the crossing. A standard-threshold clamp needed 0.6 to 0.7 V of gate drive for a few microamperes, more than outp gives at slow_cold, and a low-threshold one at L=0.15 leaked 48 pA at the crossing at ff and 85 C, so it is low-threshold at L=0.35, which leaks about 5 pA there. Its first route ran the node on metal3 beside the threshold gate and coupled them by 0.47 fF; the line now runs over the node's own gate.
 
-The clamp does not end the trouble at the commutation. Once parked, the photodiode carries 10 uA through the stacked L=4 park switch, about 60 kOhm, and falls to -0.5 V, and ngspice can stop as it crosses -0.1 V, where the bench photodiode's junction model changes its sidewall formula. On the blocks alone the clamp completed the frame at typical and fast_hot and stopped at slow_cold (signoff sim of the channel bench during design). On the macro it completes at typical, slow_cold and the sf and fs crossings, and stops at fast_hot. A park switch of the needed strength from plain thin-oxide devices would leak 3 pA or more onto the node at 85 C, and a thick-oxide stack leaked 25 pA at ff and 85 C in a trial deck. A guarded park switch was tried, two short NMOS devices in series whose middle node a small PMOS held at vdd while the photodiode integrates, which leaks femtoamperes and passes 10 uA with about 50 mV: on the macro it held the parked photodiode at -0.19 V at the crossings, but the fast recharge of its middle node at the commutation stopped ngspice at typical, slow_cold and fast_hot, and it raised the node capacitance at slow_cold to 179.7 fF against the 180 fF limit. It was not kept. The frame at 10 uA at fast_hot stays listed in signoff/pending.
+The clamp does not end the trouble. ngspice can stop as the photodiode crosses -0.1 V, where the bench photodiode's junction model has a step in its charge, and at 10 uA the photodiode gets there before the latch: the clamp holds the node at -0.05 to -0.09 V, and the sense switch's NMOS half drops another 40 to 50 mV. Once parked, the photodiode then carries 10 uA through the stacked L=4 park switch, about 60 kOhm, and sits near -0.5 V. On the blocks alone the frame completed at typical and fast_hot and stopped at slow_cold (signoff sim of the channel bench during design), and on the macro the corners that stop change from one layout to the next.
+
+A guarded park switch was tried: two short NMOS devices in series, whose middle node a small PMOS holds at vdd while the photodiode integrates, so the device on the photodiode sees its gate 0.4 V or more below both its terminals and leaks only its junction. It passed 10 uA with 28 to 38 mV across it, cut the node leakage at fast_hot from 2.12 to 1.64 pA, the error at 100 pA and 85 C from 1.82% to 1.49% and at 100 nA from 3.13% to 2.81%, and kept the photodiode at -0.005 V at 1 uA (signoff sim of each bench on the macro during design). It did not keep the photodiode off -0.1 V before the latch, so the frame at 10 uA still stopped at typical, slow_cold, fast_hot and the fs crossing, and it raised the node capacitance at slow_cold to 179.55 fF against the 180 fF limit. It was not kept. A trial with an ideal current clamp that held the node at +0.05 V, in scratch copies of the decks outside the project, completed the frame at all five corners, so the next step is a clamp that settles above vss. The frame at 10 uA stays listed in signoff/pending.
 
 ## The first pixel tile shorted ports and loaded the outputs
 
