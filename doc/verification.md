@@ -1,6 +1,6 @@
 # Verification notes
 
-These notes cover what CI does not show by itself: the spike-time sigma budget, how the model and the sequencer are checked, the records that run outside CI, and how the long benches were shortened.
+These notes cover what CI does not show by itself: the spike-time sigma budget, how the model, the sequencer and the macro are checked, the records that run outside CI, and how the long benches were shortened.
 
 ## Spike-time sigma
 
@@ -28,6 +28,16 @@ The planted circuit fault sense_bars_half_length (signoff/blocks.toml) draws and
 The logic bench runs the sequencer in Icarus twice. The self-checking testbench drives start, stop and ack 30 ns after a clock edge, as an asynchronous source would, around a behavioural channel whose spike follows C·ΔV/Iph after reset falls while sense is 1. It checks the exact clock of every output edge, the outputs in every state, and the number of frames and requests, and prints the failed checks. The reset test holds rst_n low with start high, samples the outputs before the first clock edge and after four edges in reset, releases it, and counts outputs that are X or Z. Two planted faults are caught: start taken as a level (start_held and reset_in_frame fail) and busy left out of the reset branch (five unknown samples).
 
 The flow bench runs the stock flow with CORNERS = slow fast, then reads the final database again with both Liberty corners and their parasitics (flow/corner_slacks.tcl), because the flow's own reports give only the worse of the two. It fails when the two disagree by more than 20 ps, when a report or figure is missing, or when check_setup finds an unconstrained path.
+
+## Macro
+
+signoff/calmspike.toml lists tfs_channel with its layout, so every deck that instantiates the channel runs on the flat extraction of the whole macro, its wiring included. It lists the leaf blocks with their layouts too: they give the area rows, the model's block benches and the CMFB bench. signoff/tfs_channel.toml checks the macro's DRC (KLayout's deck and Magic's full rules), LVS and LEF, and runs the whole circuit's spike time on it at three corners. Its planted slip, bias_lines_swapped, crosses pbias and pcas where the bias meets the pixel tile, and LVS catches it. signoff/tfs_pixel.toml checks the tile alone and runs the pixel-off bench on the drawn tile and bias.
+
+The CMFB bench breaks the loop at vcmfb between the CMFB and the preamplifier, which the flat macro joins, so it runs on the extracted blocks and adds the tile's wiring between them as three capacitors: the macro's extracted wiring on outp, outn and vcmfb less the blocks' own.
+
+The macro bench (scripts/macro_bench.py) reads the capacitors of the extracted macro and of the integrator and preamplifier in the same netlist. The node's wiring is the macro's total on the node less the integrator's node line and the preamplifier's input in their own extractions. The logic coupling is the largest capacitor from the node to a logic net: the macro's logic ports and every net of the output stage, of the integrator's logic and of the bias's enable and kick, leaving out the integrator's own switch drives (reset_b, reset_on, sense_b, sense_on and park_on), which move only at reset and commutation. The output asymmetry is the difference of the totals on outp and outn. Its tests use small netlists with known answers, both orders of the two outputs and of two logic lines, and a missing cell, net or value.
+
+The behavioural view logic/tfs_channel.sv is run by tests/test_channel_view.py in Icarus, with and without USE_POWER_PINS, for one frame at 10 nA, a power-down and a parked photodiode. With vdd unpowered every one of its five checks fails.
 
 ## Records outside CI
 
