@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and again by a second reading of the plan. Each finding below has a concrete failing case. The fix is in the design, and the last column names the run whose figure shows it. Findings marked as serious name a run at the corner where they fail. Figures in the last column of DR1 to DR13 are from the signoff run of commit b0a24ef on the schematic, unless a block bench is named. DR14 to DR21 come from the review of the first cut and of the changed plan, and their figures are from the make check of commit 3d7b543, with the four drawn blocks extracted, unless another run is named. DR22 to DR27 come from the review of the plan for the macro and the row and of the channel as it stood at commit 7b41b99, and their figures are from the @@RUN@@ on the flat extraction of the macro, unless another run is named.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and again by a second reading of the plan. Each finding below has a concrete failing case. The fix is in the design, and the last column names the run whose figure shows it. Findings marked as serious name a run at the corner where they fail. Figures in the last column of DR1 to DR13 are from the signoff run of commit b0a24ef on the schematic, unless a block bench is named. DR14 to DR21 come from the review of the first cut and of the changed plan, and their figures are from the make check of commit 3d7b543, with the four drawn blocks extracted, unless another run is named. DR22 to DR27 come from the review of the plan for the macro and the row and of the channel as it stood at commit 7b41b99, and their figures are from the .ci/run of commit f901d70 on the flat extraction of the macro, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +146,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - With the shared bias on and a pixel's en low, every tail of the pixel still runs from the shared pbias and pcas, about 12 uA into its clamps, and its node follows the shared reset and sense.
      - serious
      - The output stage passes pcas to the pixel's own cascode line through a transmission gate and ties it to vdd while en is low, so every cascode of the pixel turns off. The integrator's en holds the node on vreset and parks the photodiode whatever reset and sense do.
-     - pixel_off bench in signoff/tfs_pixel.toml (pixel_off_current), the drawn tile and bias on separate supplies: @@PIXELOFF@@, against 12.2 uA for the cells of commit 7b41b99
+     - pixel_off bench in signoff/tfs_pixel.toml (pixel_off_current), the drawn tile and bias on separate supplies: 8.5 to 11.4 nA over the corners, against 12.2 uA for the cells of commit 7b41b99
    * - DR24
      - A neighbour's trip or power-down kicks the shared vthreshold and vreset by millivolts for tens of nanoseconds, and a pixel crossing then latches early.
      - serious
@@ -166,9 +166,59 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - At 10 uA the node falls about 1 V past the threshold within the comparator's lag before the latched spike parks the photodiode, and ngspice stops at most corners with the node below vss.
      - moderate
      - A clamp from the reset line to the node, gated by the preamplifier's outp, holds the node near vss from a few nanoseconds after the crossing, and leaks about 5 pA at the crossing at ff and 85 C. The parked photodiode still falls past -0.1 V through the park switch, where the run at fast_hot stops; that row stays listed in signoff/pending.
-     - channel bench at 10 uA (bright10_frame, bright10_node_floor): @@BRIGHT10@@. dark bench (error_100p_hot) at 85 C: @@DARK@@
+     - channel bench at 10 uA (bright10_frame, bright10_node_floor): the frame completes at typical with the node at -0.079 V and stops at slow_cold and fast_hot, so both rows stand in signoff/pending; at 3 uA every corner completes with the node at 0.171 V or above (signoff sim at each corner). dark bench (error_100p_hot) at 85 C: 1.82% at fast_hot, 1.46% before the clamp
    * - M1
      - The macro's wiring adds about 18 fF to each preamplifier output and 9 fF to vcmfb. The CMFB's phase margin at slow_cold fell from 57.2 to 51.3 deg with that wiring, and the error at 100 nA rose by about a tenth of its margin.
      - moderate
      - The CMFB's compensation capacitors grew from 12 to 14 um a side. The outputs cross the tile between vss shields, so their wiring differs by 0.6 fF. The CMFB bench adds the macro's wiring between the blocks, because its loop break cannot be taken from the flat macro.
-     - cmfb bench (cmfb_phase_margin): @@CMFB@@. spike bench (error_100n): @@E100N@@, against 2.75% on the blocks of commit ad611b5. macro bench (output_asymmetry): @@ASYM@@
+     - cmfb bench (cmfb_phase_margin): 56.0 deg at slow_cold (56.0 to 64.7 deg). spike bench (error_100n): 3.15% at fast_hot, against 2.75% on the blocks of commit ad611b5. macro bench (output_asymmetry): 0.58 fF
+
+Figures that lost more than a tenth of their margin
+---------------------------------------------------
+
+Against the .ci/run of commit 7b41b99, whose figures equal those of ad611b5, these figures of the .ci/run of commit f901d70 lost more than a tenth of their margin. Every one of them still meets its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 44
+
+   * - Row
+     - Before
+     - Now
+     - Cause
+   * - function_typical, function (spike time at 10 nA)
+     - 10.25 us typical, 10.91 us slow_cold
+     - 10.51 us, 11.18 us
+     - The node gained about 4 fF: the clamp device and its metal3 line over the pair (3.5 fF, DR27) and 0.84 fF of tile wiring. The spike time follows the node's capacitance.
+   * - node_capacitance (blocks.toml)
+     - 173.3 fF slow_cold
+     - 178.8 fF (limit 180)
+     - The same 4 fF. The integrator's capacitor can give back a few fF if a later change adds to the node.
+   * - error_100n
+     - 2.75% fast_hot
+     - 3.15%
+     - The tile's output lanes add about 18 fF to each preamplifier output (M1), which lowers its pole and lengthens the comparator's lag.
+   * - cmfb_phase_margin, and the CMFB's own configuration
+     - 58.3 deg slow_cold, 61.8 deg
+     - 56.0 deg, 58.3 deg
+     - The same output wiring, now added to the CMFB bench; the larger compensation capacitors won back most of it (M1).
+   * - spike_sigma (30 samples)
+     - 0.535% fast_hot
+     - 0.675%
+     - Every device added to the pixel changes the mismatch draw of every sample, and 30 samples give the sigma to about 13%. The clamp and the larger reset step of the enable gating are new mismatch terms. A 200-sample record (make sigma) was not run on this design.
+   * - preamp_supply_rejection (blocks.toml)
+     - -53.6 dB fast_hot
+     - -41.0 dB (limit -40)
+     - The block bench now takes the drawn bias, whose pbias line follows the supply less closely than the schematic's with its estimates. The channel's ripple row on the macro reads 0.136% against 1%.
+   * - preamp_bandwidth (blocks.toml)
+     - 16.4 MHz slow_cold
+     - 15.6 MHz (limit 15)
+     - The clamp and its dummy load the two outputs.
+   * - bias_settling (blocks.toml)
+     - 0.193 us
+     - 0.245 us
+     - The drawn bias's arrived nodes carry 4.8 fF against the 2 fF estimates (doc/failures.md).
+   * - bright_node_floor
+     - 0.328 V fast_hot
+     - 0.312 V
+     - The longer lag at 1 uA before the latched spike parks the photodiode.

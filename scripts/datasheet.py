@@ -34,7 +34,6 @@ ROWS = [
     ("Supply current while a request waits", "above integrating", "calmspike", "wait_current", "uA", EXTRACTED),
     ("Input-referred noise (estimate)", ".noise at balance, integrated", "calmspike", "input_noise", "uV rms", EXTRACTED),
     ("Node after a 1 uA spike, lowest", "photodiode parked by the channel", "calmspike", "bright_node_floor", "V", EXTRACTED),
-    ("Node after a 10 uA spike, lowest", "node clamped, photodiode parked", "calmspike", "bright10_node_floor", "V", EXTRACTED),
     ("Supply current of a pixel with en low", "shared bias running", "tfs_pixel", "pixel_off_current", "nA", EXTRACTED),
     ("Wiring on the node", "beyond the blocks' own", "calmspike", "node_wiring", "fF", EXTRACTED),
     ("Largest logic coupling to the node", "switch drives aside", "calmspike", "node_logic_coupling", "fF", EXTRACTED),

@@ -55,7 +55,7 @@ Every block, the pixel tile and the macro are drawn in Magic by one script each 
 | Abstract | tfs_channel.lef, pins on their metal and the rest of the cell as obstruction on every layer |
 | Behavioural model | logic/tfs_channel.sv (on logic/tfs_channel_model.sv), with vdd and vss under `USE_POWER_PINS` |
 
-The macro is @@SIZE@@ um, with its lower left at the origin. The bias sits at the left, beside the bus strip of the pixel tile, whose shared lines run the width of the tile at fixed heights on metal4: vss at the bottom, the logic lines reset, sense and vpark, a vss shield, the quiet lines vthreshold, vreset, pcas and pbias, then vdd. The preamplifier's outputs cross the tile between vss shields. The integration node runs 5 um on metal3 from the integrator's node line down to the pair's input pin, and no logic line crosses the pair.
+The macro is 207.6 by 59.5 um, with its lower left at the origin. The bias sits at the left, beside the bus strip of the pixel tile, whose shared lines run the width of the tile at fixed heights on metal4: vss at the bottom, the logic lines reset, sense and vpark, a vss shield, the quiet lines vthreshold, vreset, pcas and pbias, then vdd. The preamplifier's outputs cross the tile between vss shields. The integration node runs 5 um on metal3 from the integrator's node line down to the pair's input pin, and no logic line crosses the pair.
 
 | Pin | Layer | Edge |
 |---|---|---|
@@ -94,45 +94,61 @@ The macro is @@SIZE@@ um, with its lower left at the origin. The bias sits at th
 
 ## Results
 
-The figures below are from one `.ci/run` of commit ad611b5 in a fresh clone, which ran `make check`: the tests, then every configuration in signoff/ side by side. The four drawn blocks ran from their extracted layouts and the bias cell from its schematic with estimated wire loads. signoff labels a row of calmspike.toml or blocks.toml "on the schematic" because one block is a schematic, and each run's cells.spice shows the other four "extracted by Magic". Worst is over the typical, slow_cold (ss, 1.62 V, -20 C, passives high) and fast_hot (ff, 1.98 V, 85 C, passives low) corners. Every configuration gave SIGNOFF PASS. The planted faults were caught: reset_switch_standard_pmos by error_100n (7.37% at slow_cold), start_as_level by logic_bench (17 failed checks), busy_without_reset by logic_reset (5 unknown samples), sense_bars_half_length by the preamplifier gain in signoff/blocks.toml (3.90 to 5.63 against at least 6) and cmfb_error_drains_swapped by LVS.
+The figures below are from one `.ci/run` of commit f901d70 in a fresh clone, which ran `make check`: the tests, then every configuration in signoff/ side by side. Every channel figure ran on the flat extraction of the whole macro: the drawn bias, the four drawn blocks and the tile's wiring between them. signoff labels a row "on the schematic" where the bench's logic buffers (sky130_fd_sc_hd__buf_2) come from their schematic. Worst is over the typical, slow_cold (ss, 1.62 V, -20 C, passives high) and fast_hot (ff, 1.98 V, 85 C, passives low) corners. The whole .ci/run took 23 minutes on 8 cores. Every configuration gave SIGNOFF PASS but signoff/calmspike.toml, which gave SIGNOFF OPEN on exactly the rows listed under Still open. The planted faults were caught: bias_lines_swapped (the macro) and cmfb_error_drains_swapped by LVS, reset_switch_standard_pmos by error_100n (6.77% at slow_cold), start_as_level by logic_bench (17 failed checks), busy_without_reset by logic_reset (5 unknown samples) and sense_bars_half_length by the preamplifier gain in signoff/blocks.toml (3.90 to 5.63 against at least 6).
 
-The [datasheet](doc/datasheet.md) has the electrical characteristics with their minimum, typical and maximum, the curves, the noise estimate, the sequencer's timing and the model.
+The [datasheet](doc/datasheet.md) has the electrical characteristics with their minimum, typical and maximum, the curves, the noise estimate, the sequencer's timing, the model and the macro.
 
-| Row | Limit | Worst | Where | Range over corners | View |
-|---|---|---|---|---|---|
-| Whole circuit with the sequencer at 10 nA, spike time | 9 to 11 us at typical | 10.25 us | typical | | extracted |
-| The same over process, supply and temperature | 7.5 to 12.5 us | 10.91 us | slow_cold | 9.54 to 10.91 us | extracted |
-| Spike-time error at 100 nA against 1 nA | at most 5% | 2.75% | fast_hot | 2.05 to 2.75% | extracted |
-| Spike-time error at 300 nA (stretch) | at most 5% | 5.91%, missed | fast_hot | 4.80 to 5.91% | extracted |
-| Spike-time error at 100 pA, 85 C (stretch) | at most 10% | 1.46% | fast_hot | 1.14 to 1.46% | extracted |
-| Spike-time shift under 20 mVpp 5 MHz ripple, worst phase | at most 1% | 0.105% | fast_hot | 0.052 to 0.105% | extracted |
-| CMFB phase margin, balanced and fully steered | at least 50 deg | 58.3 deg | slow_cold | 58.3 to 66.7 deg | extracted |
-| Enable to valid output at 20 mV overdrive | at most 1 us | 0.178 us | fast_hot | 0.166 to 0.178 us | extracted |
-| Power-down current at fast_hot | at most 50 nA | 2.83 nA | fast_hot | | extracted |
-| Active power, reference included | at most 36 uW | 27.3 uW | typical | | extracted |
-| Spike-time sigma over mean at 1 nA, 30 mismatch samples | at most 1% | 0.535% | fast_hot | 0.503 to 0.535% | extracted |
-| The same, 200 samples (`make sigma` of commit f358c39, doc/sigma.md) | at most 1%, target 0.6% | 0.613% | fast_hot | 0.586 to 0.613% | schematic |
-| Verilog-A model against transistors, spike time at 10 nA | at most 3% | 0.221% | slow_cold | 0.087 to 0.221% | model and extracted |
-| Sequencer self-checking testbench, failed checks | 0 | 0 | RTL, Icarus | | |
-| Sequencer outputs X or Z after reset, Icarus | 0 | 0 | RTL, Icarus | | |
-| Sequencer routed on sky130_fd_sc_hd, routing, DRC and antenna violations | 0 | 0 | slow and fast Liberty | | routed |
-| Sequencer setup slack, 10 MHz, 5% derate | at least 0 ns | 4.39 ns | slow | 4.39 (slow), 4.81 ns (fast) | routed |
-| Sequencer hold slack, 10 MHz, 5% derate | at least 0 ns | 0.162 ns | fast | 0.411 (slow), 0.162 ns (fast) | routed |
-| Input-referred noise, from .noise, 1 kHz to 1 GHz (stretch) | reported | 266 uV rms | typical | 224 to 336 uV rms | extracted |
-| Drawn area: integrator, preamplifier, CMFB, output stage (stretch) | reported | 399, 1050, 1491, 1433 um2 | | | layout |
+| Row | Limit | Worst | Where | Range over corners |
+|---|---|---|---|---|
+| Whole circuit with the sequencer at 10 nA, spike time | 9 to 11 us at typical | 10.51 us | typical | |
+| The same over process, supply and temperature | 7.5 to 12.5 us | 11.18 us | slow_cold | 9.79 to 11.18 us |
+| Spike-time error at 100 nA against 1 nA | at most 5% | 3.15% | fast_hot | 2.64 to 3.15% |
+| Spike-time error at 300 nA (stretch) | at most 5% | 7.27%, missed | fast_hot | 6.36 to 7.27% |
+| Spike-time error at 100 pA, 85 C (stretch) | at most 10% | 1.82% | fast_hot | 1.66 to 1.82% |
+| Spike-time shift under 20 mVpp 5 MHz ripple, worst phase | at most 1% | 0.136% | fast_hot | 0.075 to 0.136% |
+| CMFB phase margin, balanced and fully steered | at least 50 deg | 56.0 deg | slow_cold | 56.0 to 64.7 deg |
+| Enable to valid output at 20 mV overdrive | at most 1 us | 0.205 us | slow_cold | 0.193 to 0.205 us |
+| Power-down current at fast_hot | at most 50 nA | 0.50 nA | fast_hot | |
+| Active power, reference included | at most 36 uW | 27.3 uW | typical | |
+| Spike-time sigma over mean at 1 nA, 30 mismatch samples | at most 1% | 0.675% | fast_hot | 0.640 to 0.675% |
+| Verilog-A model against transistors, spike time at 10 nA | at most 3% | 0.278% | fast_hot | 0.220 to 0.278% |
+| Sequencer self-checking testbench, failed checks | 0 | 0 | RTL, Icarus | |
+| Sequencer outputs X or Z after reset, Icarus | 0 | 0 | RTL, Icarus | |
+| Sequencer routed on sky130_fd_sc_hd, routing, DRC and antenna violations | 0 | 0 | slow and fast Liberty | |
+| Sequencer setup slack, 10 MHz, 5% derate | at least 0 ns | 4.39 ns | slow | |
+| Sequencer hold slack, 10 MHz, 5% derate | at least 0 ns | 0.162 ns | fast | |
+| Input-referred noise, from .noise, 1 kHz to 1 GHz (stretch) | reported | 266 uV rms | fast_hot | 180 to 266 uV rms |
+| Drawn area: integrator, preamplifier, CMFB, output stage (stretch) | reported | 551, 1050, 1653, 1617 um2 | | |
 
-The project's own rows in the same run:
+The CMFB bench breaks its loop at vcmfb between the CMFB and the preamplifier, which the flat macro joins, so that row runs on the extracted blocks with the tile's wiring between them added as capacitors (doc/verification.md).
+
+The macro's own rows in the same run:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Macro, DRC (KLayout and Magic), LVS and LEF | clean | clean | signoff/tfs_channel.toml |
+| Whole circuit with the sequencer on the macro, spike time | 7.5 to 12.5 us | 11.18 us | slow_cold, 9.79 to 11.18 us |
+| Bias drawn, enable to valid output | at most 1 us | 0.157 us | fast_hot, signoff/tfs_bias.toml |
+| Wiring on the node beyond the blocks' own | at most 5 fF | 0.84 fF | extraction |
+| Largest coupling to the node from a logic line, switch drives aside | at most 0.05 fF | 0.014 fF (reset) | extraction |
+| Difference between the wiring on outp and outn | at most 2 fF | 0.58 fF | extraction |
+| Supply current of a pixel with en low while the bias runs | at most 50 nA | 11.4 nA | fast_hot, signoff/tfs_pixel.toml |
+| Macro area against its five blocks (stretch goal) | at most 1.3 | 2.16 | 12343 against 5710 um2 |
+
+The project's other rows in the same run:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | No request after parking | 0 | 0 | every corner |
 | Whole circuit completes its frame at 1 uA | 1 | 1 | every corner |
-| Node after the spike at 1 uA, lowest level | at least 0.2 V | 0.328 V | fast_hot |
-| Photodiode after the spike at 1 uA, lowest level | at least -0.25 V | -0.081 V | slow_cold |
-| Power-down current at fast_hot and 1.62 V | at most 50 nA | 2.48 nA | fast_hot |
+| Node after the spike at 1 uA, lowest level | at least 0.2 V | 0.312 V | fast_hot |
+| Photodiode after the spike at 1 uA, lowest level | at least -0.25 V | -0.083 V | slow_cold |
+| Whole circuit completes its frame at 10 uA | 1 | stops at slow_cold and fast_hot, pending | 1 at typical |
+| Node after the spike at 10 uA, lowest level | at least -0.3 V | not measured at slow_cold and fast_hot, pending | -0.079 V at typical |
+| Power-down current at fast_hot and 1.62 V | at most 50 nA | 0.47 nA | fast_hot |
 | Extra supply current while a request waits | at most 2 uA | 1.01 uA | typical |
 
-Each drawn block also has a configuration of its own, signoff/tfs_<block>.toml, that holds it alone with the rest of the channel as schematics. In the same run each passed DRC (KLayout's deck and Magic's full rules) and LVS, with its row at 2.01% (error at 100 nA, integrator), 0.061% (ripple shift, preamplifier), 61.8 deg (phase margin, CMFB) and 0.156 us (wake-up, output stage), each the worst of the three corners. The block benches of signoff/blocks.toml (gain, bandwidth, offset, supply rejection, switch resistance, node leakage and capacitance, bias settling, output-stage lag and power-down currents) met their rows at every corner, and doc/crossings.md holds them at five crossing corners.
+Each drawn block also has a configuration of its own, signoff/tfs_<block>.toml, that holds it alone with the rest of the channel as schematics. In the same run each passed DRC (KLayout's deck and Magic's full rules) and LVS, with its row at 2.02% (error at 100 nA, integrator), 0.063% (ripple shift, preamplifier), 58.3 deg (phase margin, CMFB), 0.176 us (wake-up, output stage) and 0.157 us (wake-up, bias), each the worst of the three corners. The block benches of signoff/blocks.toml (gain, bandwidth, offset, supply rejection, switch resistance, node leakage and capacitance, bias settling, output-stage lag and power-down currents) met their rows at every corner, with the node capacitance taken on the macro.
 
 ### Still open
 
@@ -140,9 +156,10 @@ These rows stand in signoff/pending and are printed by every `make check`:
 
 | Row | Reason |
 |---|---|
-| sigma_budget | The 200-sample record of commit f358c39 gave 0.613% at fast_hot against the design target of 0.6%. The specification's limit of 1% is met. |
-| error_300n_stretch | The stretch row at 300 nA reads 5.91% at fast_hot (limit 5%). doc/failures.md records three design attempts, and the row gates nothing. |
-| flow_slack_notes | The machine's notes on the stock flow place its slacks in 6_finish.rpt, which with two corners gives only the worse one. flow/corner_slacks.tcl reads each corner from the final database. |
+| sigma_budget | The 30-sample rows read 0.640 to 0.675% over the corners against the design target of 0.6%. The specification's limit of 1% is met. |
+| error_300n_stretch | The stretch row at 300 nA reads 7.27% at fast_hot (limit 5%), with the macro's output wiring. It gates nothing. |
+| bright10_frame, bright10_node_floor | At 10 uA the frame completes at typical, and ngspice stops at slow_cold and fast_hot as the photodiode crosses -0.1 V. doc/failures.md records the attempts and the next step. |
+| macro_area_ratio | The macro is 2.16 times its blocks against the stretch target of 1.3. |
 
 ## Using it
 
