@@ -57,4 +57,4 @@ The crossing corners are ss at 1.62 V and 85 C, ff at 1.62 V and 85 C, ff at 1.9
 
 The spike and dark benches simulate one channel, once for each photocurrent, where they first simulated two or three channels together for the whole of the longest transient. In a `signoff sim` of the spike bench at fast_hot on the same netlist during design, the run went from about 230 s to 52 s, and the errors moved from 2.361% to 2.368% at 100 nA and from 4.735% to 4.736% at 300 nA. The 1 nA transient keeps its 10 ns step. A run at typical with 50 ns moved the 1 nA spike time by 0.03% (93.815 against 93.846 us) and saved 16 s of 82 s, which is not worth the loss. The ripple bench's transients end at 14 us rather than 16 us, 1 us after the latest spike at slow_cold.
 
-doc/run_times.md is taken from the .ci/run of commit ad611b5, which shared the machine with four cores of `make sigma`, so its run times are longer than on an idle machine. That whole .ci/run took 24 minutes. The model, logic and flow benches are commands, not ngspice decks, and do not appear in that table. The model bench took about 90 s a corner in `signoff sim` runs at each corner during design, and the flow bench about 3 minutes with an empty HOME (make flow).
+doc/run_times.md is taken from the .ci/run of commit f901d70, which ran the nine configurations side by side on an idle 8-core machine and took 23 minutes in all. make check gives the channel's configuration four cores, the preamplifier's three for its three ripple runs, the integrator's two and each other one. The model, logic, flow and macro benches are commands, not ngspice decks, and do not appear in that table. The model bench took about 90 s a corner in `signoff sim` runs at each corner during design, and the flow bench about 3 minutes with an empty HOME (make flow).
