@@ -49,3 +49,35 @@ proc pin {name layer n x1 y1 x2 y2} {
     label $name c $layer
     port make $n
 }
+
+# read a drawn block's port labels and paint, in um of its own frame
+proc read_block {cell} {
+    set file [open $cell.mag]
+    set text [read $file]
+    close $file
+    set layer ""
+    set ports {}
+    set paint {}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend paint $layer [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] \
+                [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+        } elseif {[regexp {^[rf]label (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} \
+                       $line -> l x1 y1 x2 y2 name]} {
+            dict set ports $name [list $l [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] \
+                [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+        }
+    }
+    return [list $ports $paint]
+}
+
+# paint a wire of width w along a list of corner points
+proc path {layer w points} {
+    set h [expr {$w / 2.0}]
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x2 eq ""} break
+        rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+            [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+    }
+}

@@ -3,22 +3,6 @@
 load tfs_channel
 source [file join [file dirname [info script]] draw.tcl]
 
-# port labels of a drawn cell, in um of its own frame
-proc labels {cell} {
-    set file [open $cell.mag]
-    set text [read $file]
-    close $file
-    set ports {}
-    foreach line [split $text \n] {
-        if {[regexp {^[rf]label (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} \
-                 $line -> layer x1 y1 x2 y2 name]} {
-            dict set ports $name [list $layer [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] \
-                [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
-        }
-    }
-    return $ports
-}
-
 # place a cell with its own origin at (x, y), and return its bounds
 proc block {cell inst x y} {
     box 0 0 0 0
@@ -30,23 +14,14 @@ proc block {cell inst x y} {
     return $b
 }
 
-# paint a wire of width w along a list of corner points
-proc path {layer w points} {
-    set h [expr {$w / 2.0}]
-    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
-        if {$x2 eq ""} break
-        rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
-            [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
-    }
-}
 
 # place the bias at the left, its rails at the height of the tile's lanes,
 # and the pixel tile beside it, so that the macro's lower left is at 0 0
 # The enable runs from the bias's left edge under the tile, which takes
 # 1.6 um on the left and 1.8 um below.
 puts "tfs_channel: placing"
-set pixel_ports [labels tfs_pixel]
-set bias_ports [labels tfs_bias]
+set pixel_ports [lindex [read_block tfs_pixel] 0]
+set bias_ports [lindex [read_block tfs_bias] 0]
 box 0 0 0 0
 getcell tfs_bias child 0 0 parent 0 0
 identify probe

@@ -3,28 +3,6 @@
 load tfs_pixel
 source [file join [file dirname [info script]] draw.tcl]
 
-# read a drawn block's port labels and paint, in um of its own frame
-proc read_block {cell} {
-    set file [open $cell.mag]
-    set text [read $file]
-    close $file
-    set layer ""
-    set ports {}
-    set paint {}
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend paint $layer [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] \
-                [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
-        } elseif {[regexp {^[rf]label (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} \
-                       $line -> l x1 y1 x2 y2 name]} {
-            dict set ports $name [list $l [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] \
-                [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
-        }
-    }
-    return [list $ports $paint]
-}
-
 # place a block with its own origin at (x, y) of the tile
 # Orientation h mirrors x. The block's bounds come from Magic after placing.
 proc block {cell inst orient x y} {
@@ -56,15 +34,6 @@ proc port_at {inst name} {
     return [concat [to_tile $inst [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]] $layer]
 }
 
-# paint a wire of width w along a list of corner points
-proc path {layer w points} {
-    set h [expr {$w / 2.0}]
-    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
-        if {$x2 eq ""} break
-        rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
-            [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
-    }
-}
 proc m3 {args} { path metal3 0.4 $args }
 proc m4 {args} { path metal4 0.4 $args }
 
@@ -83,6 +52,14 @@ proc tap_at {inst lx ly from to} {
     lassign [to_tile $inst $lx $ly] x y
     stack $x $y $from $to
     return [list $x $y]
+}
+
+# drop from a block's port to a lane: up to metal3, down, and onto the lane
+proc drop {inst name lane_name args} {
+    lassign [tap $inst $name metal3 {*}$args] x y
+    m3 $x $y $x $::lane($lane_name)
+    v3 $x $::lane($lane_name)
+    return $x
 }
 
 # stack up from a block's port to metal3 or metal4, at an offset along it
@@ -229,48 +206,26 @@ stack $x $yb metal1 metal3
 
 # reset level and threshold
 puts "tfs_pixel: references"
-lassign [tap xintegrator vreset metal3] x y
-m3 $x $y $x $lane(vreset)
-v3 $x $lane(vreset)
-lassign [tap xpreamp vwell metal3] x y
-m3 $x $y $x $lane(vreset)
-v3 $x $lane(vreset)
-lassign [tap xpreamp inp metal3] x y
-m3 $x $y $x $lane(vthreshold)
-v3 $x $lane(vthreshold)
+drop xintegrator vreset vreset
+drop xpreamp vwell vreset
+drop xpreamp inp vthreshold
 
 # bias lines of the preamplifier, off its labels so the two drops stay apart
 puts "tfs_pixel: bias lines"
-lassign [tap xpreamp pcas metal3] pcas_local_x y
-m3 $pcas_local_x $y $pcas_local_x $lane(pcas_local)
-v3 $pcas_local_x $lane(pcas_local)
-lassign [tap xpreamp pbias metal3 1.8] x y
-m3 $x $y $x $lane(pbias)
-v3 $x $lane(pbias)
+set pcas_local_x [drop xpreamp pcas pcas_local]
+drop xpreamp pbias pbias 1.8
 
 # preamplifier outputs and the CMFB's drive
 puts "tfs_pixel: outputs"
-lassign [tap xpreamp outp metal3] outp_x y
-m3 $outp_x $y $outp_x $lane(outp)
-v3 $outp_x $lane(outp)
-lassign [tap xpreamp outn metal3] outn_x y
-m3 $outn_x $y $outn_x $lane(outn)
-v3 $outn_x $lane(outn)
-lassign [tap xpreamp vcmfb metal3] vcmfb_x y
-m3 $vcmfb_x $y $vcmfb_x $lane(vcmfb)
-v3 $vcmfb_x $lane(vcmfb)
+set outp_x [drop xpreamp outp outp]
+set outn_x [drop xpreamp outn outn]
+set vcmfb_x [drop xpreamp vcmfb vcmfb]
 
 # supplies of the preamplifier and integrator
 puts "tfs_pixel: supplies"
-lassign [tap xpreamp vdd metal3] x y
-m3 $x $y $x $lane(vdd)
-v3 $x $lane(vdd)
-lassign [tap xpreamp vss metal3] x y
-m3 $x $y $x $lane(vss)
-v3 $x $lane(vss)
-lassign [tap xintegrator vss metal3] x y
-m3 $x $y $x $lane(vss)
-v3 $x $lane(vss)
+drop xpreamp vdd vdd
+drop xpreamp vss vss
+drop xintegrator vss vss
 lassign [tap xintegrator vdd metal4] x y
 m4 $x $y $x $lane(top)
 
@@ -290,12 +245,8 @@ foreach name {sense spike} {
     v3 $x $lane($name)
     if {$name eq "spike"} { set spike_x $x }
 }
-lassign [tap xintegrator vpark metal3 0 -0.1] x y
-m3 $x $y $x $lane(vpark)
-v3 $x $lane(vpark)
-lassign [tap xintegrator en metal3] integrator_en_x y
-m3 $integrator_en_x $y $integrator_en_x $lane(en)
-v3 $integrator_en_x $lane(en)
+drop xintegrator vpark vpark 0 -0.1
+drop xintegrator en en
 
 # photodiode out of the top edge, clear of the capacitor
 lassign [tap_at xintegrator 6.0 7.95 metal2 metal3] pd_x y
@@ -353,12 +304,8 @@ m4 $x $y $chan_a(en) $y
 v3 $chan_a(en) $y
 m3 $chan_a(en) $y $chan_a(en) $lane(en)
 v3 $chan_a(en) $lane(en)
-lassign [tap xcmfb outp metal3] x y
-m3 $x $y $x $lane(outp)
-v3 $x $lane(outp)
-lassign [tap xcmfb outn metal3] x y
-m3 $x $y $x $lane(outn)
-v3 $x $lane(outn)
+drop xcmfb outp outp
+drop xcmfb outn outn
 lassign [tap xcmfb vdd metal4] x y
 m4 $x $y $x $lane(top)
 
@@ -413,9 +360,7 @@ foreach {name lx} {en 7.65 reset 22.075 spike 17.375 sense 27.575} {
 }
 lassign [tap xoutput req_n metal3] req_x y
 m3 $req_x $y $req_x 0
-lassign [tap xoutput vss metal3] x y
-m3 $x $y $x $lane(vss)
-v3 $x $lane(vss)
+drop xoutput vss vss
 lassign [tap xoutput vdd metal4] x y
 m4 $x $y $x $lane(top)
 
