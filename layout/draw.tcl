@@ -81,3 +81,15 @@ proc path {layer w points} {
             [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
     }
 }
+
+# run Magic's DRC on the selected top cell and print its rules and first places
+proc report_drc {name} {
+    drc check
+    drc catchup
+    set why [drc listall why]
+    puts "$name: Magic DRC, [expr {[llength $why] / 2}] rule(s) violated"
+    foreach {rule boxes} $why {
+        puts "DRC: $rule at [llength $boxes] place(s)"
+        foreach b [lrange $boxes 0 3] { puts "DRC:    [lmap v $b {expr {$v / 200.0}}]" }
+    }
+}

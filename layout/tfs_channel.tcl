@@ -126,14 +126,7 @@ foreach name {spike req_n} {
 # check and write the macro, its GDS and its abstract
 select top cell
 puts "tfs_channel: [lmap v [box values] {expr {$v / 200.0}}]"
-drc check
-drc catchup
-set why [drc listall why]
-puts "tfs_channel: Magic DRC, [expr {[llength $why] / 2}] rule(s) violated"
-foreach {rule boxes} $why {
-    puts "DRC: $rule at [llength $boxes] place(s)"
-    foreach b [lrange $boxes 0 3] { puts "DRC:    [lmap v $b {expr {$v / 200.0}}]" }
-}
+report_drc tfs_channel
 save tfs_channel
 gds write tfs_channel.gds
 lef write tfs_channel.lef -hide

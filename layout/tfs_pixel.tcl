@@ -404,13 +404,6 @@ pin req_n metal3 [incr n] [expr {$req_x - 0.2}] 0 [expr {$req_x + 0.2}] 0.4
 
 # check and write
 select top cell
-drc check
-drc catchup
-set why [drc listall why]
-puts "tfs_pixel: Magic DRC, [expr {[llength $why] / 2}] rule(s) violated"
-foreach {rule boxes} $why {
-    puts "DRC: $rule at [llength $boxes] place(s)"
-    foreach b [lrange $boxes 0 3] { puts "DRC:    [lmap v $b {expr {$v / 200.0}}]" }
-}
+report_drc tfs_pixel
 save tfs_pixel
 quit -noprompt
