@@ -2,7 +2,7 @@
 
 calmspike is a time-to-first-spike readout channel for one photodiode, built as a hard macro on SKY130 at 1.8 V. The channel resets a 200 fF integration node to 0.9 V, lets the photocurrent discharge it, and pulls an open-drain request low when the node crosses a 0.4 V threshold. The spike time is t = C·ΔV/Iph with ΔV = 0.5 V, so 1 nA gives 100 us, 10 nA gives 10 us and 100 nA gives 1 us. A SystemVerilog sequencer, clocked at 10 MHz, wakes the channel, holds the reset for 16 clocks, raises the request on a spike and powers the channel down once the request is acknowledged.
 
-The comparator is a constant-lag differential design. The two res_high_po resistors that sense the preamplifier's output common mode are also its differential load, so the preamplifier has a gain of 8.6 and a bandwidth of 18.0 MHz at typical on the extracted layouts (7.1 to 10.2 and 16.4 to 20.6 MHz over the corners, preamp block bench in the .ci/run of commit ad611b5). The preamplifier's pole (8.8 ns at 18.0 MHz) and the output stage's 11.0 ns (output block bench, same run) give a lag of about 20 ns at typical, and the fully differential path, referenced to the threshold line, rejects supply ripple. The input pair sits in an n-well tied to the reset line, which is never below the node, so the pair's gate charge does not spread with its threshold.
+The comparator is a constant-lag differential design. The two res_high_po resistors that sense the preamplifier's output common mode are also its differential load, so the preamplifier has a gain of 8.6 and a bandwidth of 17.1 MHz at typical on the extracted layouts (7.1 to 10.2 and 15.6 to 19.5 MHz over the corners, preamp block bench in the .ci/run of commit f901d70). The preamplifier's pole (9.3 ns at 17.1 MHz) and the output stage's 11.2 ns (output block bench, same run) give a lag of about 20 ns at typical, and the fully differential path, referenced to the threshold line, rejects supply ripple. The input pair sits in an n-well tied to the reset line, which is never below the node, so the pair's gate charge does not spread with its threshold.
 
 Once a spike is latched while reset is low, the channel parks its photodiode by itself, so a bright pixel cannot drive the node below vss before the sequencer answers, and the second stage is held at its decided rail while the request waits. Beyond a few microamperes the node would still fall past vss within the comparator's lag, so a clamp from the reset line, gated by the preamplifier's output, holds it near vss from a few nanoseconds after the crossing.
 
