@@ -98,8 +98,11 @@ def figures(cells):
             raise BenchError(f"net {net} is not in the macro's netlist")
     own = sum(total(cell(cells, name), net) for name, net in BLOCK_NODES)
     node = total(macro, NODE)
+    missing = [port for port in LOGIC_PORTS if port not in nets]
+    if missing:
+        raise BenchError(f"logic ports {missing} are not in the macro's netlist, so its logic coupling can't be judged")
     couplings = {net: between(macro, NODE, net) for net in nets if is_logic(net)}
-    worst = max(couplings, key=couplings.get) if couplings else None
+    worst = max(couplings, key=couplings.get)
     return {
         "node_total_ff": node * 1e15,
         "node_wiring_ff": (node - own) * 1e15,

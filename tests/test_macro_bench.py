@@ -1,5 +1,4 @@
 """Macro wiring bench: capacitors of the flat macro against its blocks"""
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -9,13 +8,9 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "macro"
 SCRIPT = ROOT / "scripts" / "macro_bench.py"
+sys.path.insert(0, str(ROOT / "scripts"))
 
-
-def load():
-    spec = importlib.util.spec_from_file_location("macro_bench", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+import macro_bench  # noqa: E402
 
 
 def run(case):
@@ -56,7 +51,7 @@ def test_worst_coupling_either_way():
     assert figures["node_logic_coupling_ff"] == pytest.approx(0.2, abs=1e-4)
 
 
-@pytest.mark.parametrize("case", ["no_preamp.spice", "garbled.spice", "no_node.spice", "missing.spice"])
+@pytest.mark.parametrize("case", ["no_preamp.spice", "garbled.spice", "no_node.spice", "no_logic.spice", "missing.spice"])
 def test_bad_input_fails(case):
     code, figures, error = run(case)
     assert code != 0
@@ -65,7 +60,7 @@ def test_bad_input_fails(case):
 
 
 def test_scale_letters():
-    bench = load()
+    bench = macro_bench
     assert bench.farads("2f") == pytest.approx(2e-15)
     assert bench.farads("2e-15") == pytest.approx(2e-15)
     assert bench.farads("1.5p") == pytest.approx(1.5e-12)

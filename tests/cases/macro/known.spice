@@ -8,6 +8,10 @@ C4 xpixel_vint vreset 0.5f
 C5 xpixel_outp vss 10f
 C6 xpixel_outn vss 11f
 C7 xpixel_outn vdd 1f
+C8 en vss 1f
+C9 sense vss 1f
+C10 spike vss 1f
+C11 req_n vss 1f
 .ends
 .subckt tfs_integrator vdd vss vreset pd vpark en reset sense spike vint
 C0 vint vss 1f
