@@ -91,6 +91,26 @@ def test_standby_latch_not_set_fails(sim):
     assert value is None or not value < 1e6
 
 
+# pixel with en low beside a running bias
+
+def test_pixel_off_served_worse(sim):
+    run = clean(sim("pixel_off_stimulus.sp", "pixel_off", outside="9n", served="21n"))
+    assert close(run.figures["i_off_na"], 21.0)
+    assert close(run.figures["node_held_v"], 0.9)
+    assert close(run.figures["pd_parked_v"], -0.08)
+
+
+def test_pixel_off_outside_worse(sim):
+    run = clean(sim("pixel_off_stimulus.sp", "pixel_off", outside="33n", served="4n"))
+    assert close(run.figures["i_off_na"], 33.0)
+
+
+def test_pixel_off_without_spike_fails(sim):
+    run = sim("pixel_off_stimulus.sp", "pixel_off", spiked=0)
+    value = run.figures.get("i_off_na")
+    assert value is None or not value < 1e6
+
+
 # whole channel
 
 def test_channel_in_order(sim):
