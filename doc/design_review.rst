@@ -165,10 +165,10 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - DR27
      - At 10 uA the node falls about 1 V past the threshold within the comparator's lag before the latched spike parks the photodiode, and ngspice stops at most corners with the node below vss.
      - moderate
-     - A clamp from the reset line to the node, gated by the preamplifier's outp, holds the node near vss from a few nanoseconds after the crossing, and leaks about 5 pA at the crossing at ff and 85 C. The parked photodiode still falls past -0.1 V through the park switch, where the run at fast_hot stops; that row stays listed in signoff/pending.
+     - A clamp from the reset line to the node, gated by the preamplifier's outp, holds the node near vss from a few nanoseconds after the crossing, and leaks about 5 pA at the crossing at ff and 85 C (a trial deck of the clamp during design). The parked photodiode still falls past -0.1 V through the park switch, where the run at fast_hot stops; that row stays listed in signoff/pending.
      - channel bench at 10 uA (bright10_frame, bright10_node_floor): the frame completes at typical with the node at -0.079 V and stops at slow_cold and fast_hot, so both rows stand in signoff/pending; at 3 uA every corner completes with the node at 0.171 V or above (signoff sim at each corner). dark bench (error_100p_hot) at 85 C: 1.82% at fast_hot, 1.46% before the clamp
    * - M1
-     - The macro's wiring adds about 18 fF to each preamplifier output and 9 fF to vcmfb. The CMFB's phase margin at slow_cold fell from 57.2 to 51.3 deg with that wiring, and the error at 100 nA rose by about a tenth of its margin.
+     - The macro's wiring adds about 18 fF to each preamplifier output and 9 fF to vcmfb (macro bench on commit 116ed30). The CMFB's phase margin at slow_cold fell from 57.2 to 51.3 deg with that wiring (signoff sim of the cmfb bench during design), and the error at 100 nA rose by about a tenth of its margin.
      - moderate
      - The CMFB's compensation capacitors grew from 12 to 14 um a side. The outputs cross the tile between vss shields, so their wiring differs by 0.6 fF. The CMFB bench adds the macro's wiring between the blocks, because its loop break cannot be taken from the flat macro.
      - cmfb bench (cmfb_phase_margin): 56.0 deg at slow_cold (56.0 to 64.7 deg). spike bench (error_100n): 3.15% at fast_hot, against 2.75% on the blocks of commit ad611b5. macro bench (output_asymmetry): 0.58 fF

@@ -55,7 +55,7 @@ Every block, the pixel tile and the macro are drawn in Magic by one script each 
 | Abstract | tfs_channel.lef, pins on their metal and the rest of the cell as obstruction on every layer |
 | Behavioural model | logic/tfs_channel.sv (on logic/tfs_channel_model.sv), with vdd and vss under `USE_POWER_PINS` |
 
-The macro is 207.6 by 59.5 um, with its lower left at the origin. The bias sits at the left, beside the bus strip of the pixel tile, whose shared lines run the width of the tile at fixed heights on metal4: vss at the bottom, the logic lines reset, sense and vpark, a vss shield, the quiet lines vthreshold, vreset, pcas and pbias, then vdd. The preamplifier's outputs cross the tile between vss shields. The integration node runs 5 um on metal3 from the integrator's node line down to the pair's input pin, and no logic line crosses the pair.
+The macro is 207.6 by 59.5 um (12343 um2 in the .ci/run of commit f901d70), with its lower left at the origin. The bias sits at the left, beside the bus strip of the pixel tile, whose shared lines run the width of the tile at fixed heights on metal4: vss at the bottom, the logic lines reset, sense and vpark, a vss shield, the quiet lines vthreshold, vreset, pcas and pbias, then vdd. The preamplifier's outputs cross the tile between vss shields. The integration node runs 5 um on metal3 from the integrator's node line down to the pair's input pin, and no logic line crosses the pair.
 
 | Pin | Layer | Edge |
 |---|---|---|

@@ -200,7 +200,7 @@ The model bench (scripts/model_bench.py, run by signoff at each corner) runs the
 
 ## Layout
 
-The macro, tfs_channel, is 207.6 by 59.5 um (12343 um2) with its lower left at the origin. `make layout` draws it from layout/tfs_channel.tcl and writes build/layout/tfs_channel.gds and tfs_channel.lef, whose pins sit on their metal at the edges and whose whole cell is an obstruction on every layer, so nothing can be routed over the node. logic/tfs_channel.sv is its behavioural view for a chip's digital flow, with vdd and vss under `USE_POWER_PINS`.
+The macro, tfs_channel, is 207.6 by 59.5 um (12343 um2 in the .ci/run of commit f901d70) with its lower left at the origin. `make layout` draws it from layout/tfs_channel.tcl and writes build/layout/tfs_channel.gds and tfs_channel.lef, whose pins sit on their metal at the edges and whose whole cell is an obstruction on every layer, so nothing can be routed over the node. logic/tfs_channel.sv is its behavioural view for a chip's digital flow, with vdd and vss under `USE_POWER_PINS`.
 
 | Pin | Layer | Edge |
 |---|---|---|
