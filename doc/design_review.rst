@@ -172,6 +172,11 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - moderate
      - The CMFB's compensation capacitors grew from 12 to 14 um a side. The outputs cross the tile between vss shields, so their wiring differs by 0.6 fF. The CMFB bench adds the macro's wiring between the blocks, because its loop break cannot be taken from the flat macro.
      - cmfb bench (cmfb_phase_margin): 56.0 deg at slow_cold (56.0 to 64.7 deg). spike bench (error_100n): 3.15% at fast_hot, against 2.75% on the blocks of commit ad611b5. macro bench (output_asymmetry): 0.58 fF
+   * - M2
+     - The documents left out how Iph is counted, that en rises with reset high, the wake-up bench's node state, and the behavioural view's order of lines.
+     - minor
+     - README and datasheet state each.
+     - scratch decks on the macro, commit b050a33
 
 Figures that lost more than a tenth of their margin
 ---------------------------------------------------

@@ -27,7 +27,7 @@ ROWS = [
     ("Spike-time sigma over mean", "1 nA, 30 mismatch samples", "calmspike", "spike_sigma", "%", EXTRACTED),
     ("Ripple shift", "10 nA, 20 mVpp 5 MHz on vdd, worst phase", "calmspike", "ripple_shift", "%", EXTRACTED),
     ("CMFB phase margin", "balanced and fully steered", "calmspike", "cmfb_phase_margin", "deg", EXTRACTED),
-    ("Enable to valid output", "20 mV overdrive", "calmspike", "wakeup_time", "us", EXTRACTED),
+    ("Enable to valid output", "20 mV overdrive, node set through vreset", "calmspike", "wakeup_time", "us", EXTRACTED),
     ("Active power", "10 nA, with the 1 uA reference", "calmspike", "active_power", "uW", EXTRACTED),
     ("Power-down current", "85 C, 1.98 V", "calmspike", "standby_current", "nA", EXTRACTED),
     ("Power-down current", "85 C, 1.62 V", "calmspike", "standby_low_supply", "nA", EXTRACTED),

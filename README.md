@@ -53,7 +53,7 @@ Every block, the pixel tile and the macro are drawn in Magic by one script each 
 | Layout | tfs_channel.mag, with the bias, the pixel tile and the blocks |
 | GDS | tfs_channel.gds |
 | Abstract | tfs_channel.lef, pins on their metal and the rest of the cell as obstruction on every layer |
-| Behavioural model | logic/tfs_channel.sv (on logic/tfs_channel_model.sv), with vdd and vss under `USE_POWER_PINS` |
+| Behavioural model | logic/tfs_channel.sv (on logic/tfs_channel_model.sv), with vdd and vss under `USE_POWER_PINS`. The view follows the sequencer's order of the lines: it spikes only when sense is high as reset falls and stays high until the crossing. Where sense rises after reset falls, or falls and rises again during integration, the macro spikes and the view does not |
 
 The macro is 207.6 by 59.5 um (12343 um2 in the .ci/run of commit f901d70), with its lower left at the origin. The bias sits at the left, beside the bus strip of the pixel tile, whose shared lines run the width of the tile at fixed heights on metal4: vss at the bottom, the logic lines reset, sense and vpark, a vss shield, the quiet lines vthreshold, vreset, pcas and pbias, then vdd. The preamplifier's outputs cross the tile between vss shields. The integration node runs 5 um on metal3 from the integrator's node line down to the pair's input pin, and no logic line crosses the pair.
 
@@ -86,7 +86,7 @@ The macro is 207.6 by 59.5 um (12343 um2 in the .ci/run of commit f901d70), with
 | vthreshold | input | threshold, 0.4 V, also the preamplifier's output common mode, from at most 10 kOhm with 1 pF |
 | pd | inout | photodiode cathode, anode at vss |
 | vpark | input | rail for the parked photodiode |
-| en | input | 1 powers the bias and the pixel; 0 also parks the photodiode and holds the node at vreset |
+| en | input | 1 powers the bias and the pixel; 0 also parks the photodiode and holds the node at vreset. Raise en only with reset high, and keep reset high for at least 1 us after it, because the waking comparator can set the latch |
 | reset | input | 1 holds the node at vreset, makes spike transparent and releases req_n |
 | sense | input | 1 puts the photodiode on the node, 0 parks it |
 | spike | output | decision, transparent while reset is 1, else latched from the first crossing while sense is 1, which also parks the photodiode |
@@ -102,12 +102,12 @@ The [datasheet](doc/datasheet.md) has the electrical characteristics with their 
 |---|---|---|---|---|
 | Whole circuit with the sequencer at 10 nA, spike time | 9 to 11 us at typical | 10.51 us | typical | |
 | The same over process, supply and temperature | 7.5 to 12.5 us | 11.18 us | slow_cold | 9.79 to 11.18 us |
-| Spike-time error at 100 nA against 1 nA | at most 5% | 3.15% | fast_hot | 2.64 to 3.15% |
+| Spike-time error at 100 nA against 1 nA, Iph counted with the photodiode's dark current (datasheet) | at most 5% | 3.15% | fast_hot | 2.64 to 3.15% |
 | Spike-time error at 300 nA (stretch) | at most 5% | 7.27%, missed | fast_hot | 6.36 to 7.27% |
 | Spike-time error at 100 pA, 85 C (stretch) | at most 10% | 1.82% | fast_hot | 1.66 to 1.82% |
 | Spike-time shift under 20 mVpp 5 MHz ripple, worst phase | at most 1% | 0.136% | fast_hot | 0.075 to 0.136% |
 | CMFB phase margin, balanced and fully steered | at least 50 deg | 56.0 deg | slow_cold | 56.0 to 64.7 deg |
-| Enable to valid output at 20 mV overdrive | at most 1 us | 0.205 us | slow_cold | 0.193 to 0.205 us |
+| Enable to valid output at 20 mV overdrive, node set through vreset | at most 1 us | 0.205 us | slow_cold | 0.193 to 0.205 us |
 | Power-down current at fast_hot | at most 50 nA | 0.50 nA | fast_hot | |
 | Active power, reference included | at most 36 uW | 27.3 uW | typical | |
 | Spike-time sigma over mean at 1 nA, 30 mismatch samples | at most 1% | 0.675% | fast_hot | 0.640 to 0.675% |

@@ -4,6 +4,8 @@ calmspike is a time-to-first-spike readout channel for one photodiode, delivered
 
 The channel's accuracy is stated against its own result at 1 nA, so a fixed charge (switch injection, the comparator's own charge, the junctions' nonlinearity, a systematic offset) cancels. What remains is the comparator's lag, the reset switch's drop under photocurrent and the node's leakage.
 
+Iph is the photodiode's whole current, its own reverse current included, which the benches read from a replica of the bench junction held at 0.65 V; the error benches set gmin to 1e-14, since ngspice's default puts a few picoamperes of junction shunts on the node. Counted as the light alone, the bench junction's dark current enters the 1 nA reference, and the error at 100 nA then misses 5% at 85 C: the spike bench at fast_hot on the macro of commit b050a33 (`signoff sim`, one corner) read 24.8 pA of dark current and 3.15% counted with it, which is 5.68% counted as the light alone.
+
 ## Ports
 
 | Port | Direction | Function |
@@ -14,11 +16,13 @@ The channel's accuracy is stated against its own result at 1 nA, so a fixed char
 | vthreshold | input | threshold, 0.4 V, also the preamplifier's output common mode |
 | pd | inout | photodiode cathode, anode at vss |
 | vpark | input | rail for the parked photodiode |
-| en | input | 1 powers the bias and the pixel; 0 also parks the photodiode and holds the node at vreset |
+| en | input | 1 powers the bias and the pixel; 0 also parks the photodiode and holds the node at vreset. Raise en only with reset high, and keep reset high for at least 1 us after it, because the waking comparator can set the latch |
 | reset | input | 1 holds the node at vreset, makes spike transparent and releases req_n |
 | sense | input | 1 puts the photodiode on the node, 0 parks it on vpark |
 | spike | output | decision, transparent while reset is 1, else latched from the first crossing while sense is 1 |
 | req_n | output | open-drain request, low while spike is 1, en is 1 and reset is 0 |
+
+In scratch decks of the macro's extraction at typical (`signoff sim` at commit b050a33, decks not kept), en raised with reset low and sense high latched a false spike and pulled req_n low, with vreset at 0.9 V and with vreset at 0.42 V; raised with reset high, it did not.
 
 The sequencer, tfs_sequencer, is synthesised from logic/tfs_sequencer.sv.
 
@@ -98,7 +102,7 @@ Every channel row was simulated on the flat extraction of the whole macro, and t
 | Spike-time sigma over mean | 1 nA, 30 mismatch samples | 0.64 | 0.64 | 0.675 | % | extracted |
 | Ripple shift | 10 nA, 20 mVpp 5 MHz on vdd, worst phase | 0.0752 | 0.114 | 0.136 | % | extracted |
 | CMFB phase margin | balanced and fully steered | 55.96 | 59.67 | 64.65 | deg | extracted |
-| Enable to valid output | 20 mV overdrive | 0.193 | 0.193 | 0.205 | us | extracted |
+| Enable to valid output | 20 mV overdrive, node set through vreset | 0.193 | 0.193 | 0.205 | us | extracted |
 | Active power | 10 nA, with the 1 uA reference |  | 27.33 |  | uW | extracted |
 | Power-down current | 85 C, 1.98 V |  |  | 0.499 | nA | extracted |
 | Power-down current | 85 C, 1.62 V |  |  | 0.469 | nA | extracted |
@@ -140,7 +144,7 @@ The CMFB loop, broken by double injection at its drive, keeps more than 50 degre
 
 ![CMFB loop gain](plots/cmfb_loop.png)
 
-After en rises, spike is valid within 0.2 us with the node 20 mV above or below the threshold, well inside the 1 us that the wake-up state allows (reset is held for 1.6 us).
+In the wake-up bench, which sets the node through vreset and so moves the input pair's well with it, spike is valid within 0.2 us of en rising. With the well on 0.9 V, as in a frame, a release of reset 0.2 us after en onto a node 20 mV above the threshold latches a false spike at typical, so hold reset for at least 1 us (the sequencer holds it for 1.6 us). In a scratch deck of the macro's extraction at typical (`signoff sim` at commit b050a33, deck not kept), with the node set through sense from a source on pd, releases up to 0.23 us after en latched a false spike and releases from 0.25 us on decided correctly; the other corners were not run in that deck.
 
 ![Wake-up](plots/wakeup.png)
 
@@ -200,7 +204,7 @@ The model bench (scripts/model_bench.py, run by signoff at each corner) runs the
 
 ## Layout
 
-The macro, tfs_channel, is 207.6 by 59.5 um (12343 um2 in the .ci/run of commit f901d70) with its lower left at the origin. `make layout` draws it from layout/tfs_channel.tcl and writes build/layout/tfs_channel.gds and tfs_channel.lef, whose pins sit on their metal at the edges and whose whole cell is an obstruction on every layer, so nothing can be routed over the node. logic/tfs_channel.sv is its behavioural view for a chip's digital flow, with vdd and vss under `USE_POWER_PINS`.
+The macro, tfs_channel, is 207.6 by 59.5 um (12343 um2 in the .ci/run of commit f901d70) with its lower left at the origin. `make layout` draws it from layout/tfs_channel.tcl and writes build/layout/tfs_channel.gds and tfs_channel.lef, whose pins sit on their metal at the edges and whose whole cell is an obstruction on every layer, so nothing can be routed over the node. logic/tfs_channel.sv is its behavioural view for a chip's digital flow, with vdd and vss under `USE_POWER_PINS`. The view follows the sequencer's order of the lines: it spikes only when sense is high as reset falls and stays high until the crossing. Where sense rises after reset falls, or falls and rises again during integration, the macro spikes and the view does not (scratch decks of the macro's extraction at typical with 100 nA, `signoff sim` at commit b050a33, decks not kept: with sense raised 0.8 us after reset fell, the macro requested 1.24 us after reset fell, and with sense dropped 0.5 us into integration and raised 0.8 us later, at 1.39 us).
 
 | Pin | Layer | Edge |
 |---|---|---|
