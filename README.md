@@ -53,7 +53,7 @@ Every block, the pixel tile and the macro are drawn in Magic by one script each 
 | Layout | tfs_channel.mag, with the bias, the pixel tile and the blocks |
 | GDS | tfs_channel.gds |
 | Abstract | tfs_channel.lef, pins on their metal and the rest of the cell as obstruction on every layer |
-| Behavioural model | logic/tfs_channel.sv (on logic/tfs_channel_model.sv), with vdd and vss under `USE_POWER_PINS`. The view follows the sequencer's order of the lines: it spikes only when sense is high as reset falls and stays high until the crossing. Where sense rises after reset falls, or falls and rises again during integration, the macro spikes and the view does not |
+| Behavioural model | logic/tfs_channel.sv (on logic/tfs_channel_model.sv), with vdd and vss under `USE_POWER_PINS`. The view follows the sequencer's order of the lines: it spikes only when sense is high as reset falls and stays high until the crossing. Where sense rises after reset falls, or falls and rises again during integration, the macro spikes and the view does not (runs in the datasheet's Layout section) |
 
 The macro is 207.6 by 59.5 um (12343 um2 in the .ci/run of commit f901d70), with its lower left at the origin. The bias sits at the left, beside the bus strip of the pixel tile, whose shared lines run the width of the tile at fixed heights on metal4: vss at the bottom, the logic lines reset, sense and vpark, a vss shield, the quiet lines vthreshold, vreset, pcas and pbias, then vdd. The preamplifier's outputs cross the tile between vss shields. The integration node runs 5 um on metal3 from the integrator's node line down to the pair's input pin, and no logic line crosses the pair.
 
@@ -86,7 +86,7 @@ The macro is 207.6 by 59.5 um (12343 um2 in the .ci/run of commit f901d70), with
 | vthreshold | input | threshold, 0.4 V, also the preamplifier's output common mode, from at most 10 kOhm with 1 pF |
 | pd | inout | photodiode cathode, anode at vss |
 | vpark | input | rail for the parked photodiode |
-| en | input | 1 powers the bias and the pixel; 0 also parks the photodiode and holds the node at vreset. Raise en only with reset high, and keep reset high for at least 1 us after it, because the waking comparator can set the latch |
+| en | input | 1 powers the bias and the pixel; 0 also parks the photodiode and holds the node at vreset. Raise en only with reset high, and keep reset high for at least 1 us after it, because the waking comparator can set the latch (runs in the datasheet's Ports section) |
 | reset | input | 1 holds the node at vreset, makes spike transparent and releases req_n |
 | sense | input | 1 puts the photodiode on the node, 0 parks it |
 | spike | output | decision, transparent while reset is 1, else latched from the first crossing while sense is 1, which also parks the photodiode |

@@ -4,7 +4,7 @@ calmspike is a time-to-first-spike readout channel for one photodiode, delivered
 
 The channel's accuracy is stated against its own result at 1 nA, so a fixed charge (switch injection, the comparator's own charge, the junctions' nonlinearity, a systematic offset) cancels. What remains is the comparator's lag, the reset switch's drop under photocurrent and the node's leakage.
 
-Iph is the photodiode's whole current, its own reverse current included, which the benches read from a replica of the bench junction held at 0.65 V; the error benches set gmin to 1e-14, since ngspice's default puts a few picoamperes of junction shunts on the node. Counted as the light alone, the bench junction's dark current enters the 1 nA reference, and the error at 100 nA then misses 5% at 85 C: the spike bench at fast_hot on the macro of commit b050a33 (`signoff sim`, one corner) read 24.8 pA of dark current and 3.15% counted with it, which is 5.68% counted as the light alone.
+Iph is the photodiode's whole current, its own reverse current included, which the benches read from a replica of the bench junction held at 0.65 V; the error benches set gmin to 1e-14, since ngspice's default puts a few picoamperes of junction shunts on the node. Counted as the light alone, the bench junction's dark current enters the 1 nA reference, and the error at 100 nA then misses 5% at fast_hot (85 C; the other 85 C crossings were not run here): the spike bench at fast_hot on the macro of commit b050a33 (`signoff sim`, one corner) read 24.8 pA of dark current and 3.15% counted with it, which is 5.68% counted as the light alone.
 
 ## Ports
 
